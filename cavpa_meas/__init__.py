@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A bench output that cannot be measured."""

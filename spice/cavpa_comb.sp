@@ -1,0 +1,43 @@
+* Parallel-combining output transformer. Each centre-tapped primary is split
+* into two halves that couple 0.5 to each other. The half-to-secondary and
+* half-to-half couplings below give exactly k = 0.75 from each differential
+* primary to the secondary and k = 0.5 between the two primaries, which keeps
+* the coupling matrix positive definite (least eigenvalue 0.21 nH).
+* Series resistors set Q = 12 at 2.44 GHz on every winding.
+
+.subckt cavpa_comb D1P D1N D2P D2N RFOUT VPA VSS
+
+* PRIMARY 1
+L1A D1P N1A 0.667n                    ; 2.0 nH differential, 95 ohm per unit after tuning
+R1A N1A VPA 1.28                      ; Q = 12 of the differential winding
+L1B VPA N1B 0.667n
+R1B N1B D1N 1.28
+
+* PRIMARY 2
+L2A D2P N2A 0.667n
+R2A N2A VPA 1.28
+L2B VPA N2B 0.667n
+R2B N2B D2N 1.28
+
+* SECONDARY
+LS RFOUT NS 1.65n                     ; turns about 1:1 for 95 ohm per unit from 50 ohm
+RS NS VSS 2.11
+
+* COUPLING
+K1AB L1A L1B 0.5
+K2AB L2A L2B 0.5
+K1A2A L1A L2A 0.375                   ; 2 k' / (1 + 0.5) = 0.5 between primaries
+K1A2B L1A L2B 0.375
+K1B2A L1B L2A 0.375
+K1B2B L1B L2B 0.375
+K1AS L1A LS 0.65                      ; 0.65 * sqrt(2 / 1.5) = 0.75 to the secondary
+K1BS L1B LS 0.65
+K2AS L2A LS 0.65
+K2BS L2B LS 0.65
+
+* TUNING
+XC1 D1P D1N cap_cmim w=23u l=23u      ; 0.79 pF, resonates the primary with the cascode drains
+XC2 D2P D2N cap_cmim w=23u l=23u
+XCS RFOUT VSS cap_cmim w=28u l=28u    ; 1.18 pF, sets the real part seen by the units
+
+.ends cavpa_comb

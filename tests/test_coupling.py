@@ -1,0 +1,72 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cavpa_meas import MeasurementError
+from cavpa_meas.coupling import check, spice_number
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_spice_numbers():
+    assert spice_number("0.667n") == pytest.approx(0.667e-9)
+    assert spice_number("2nH") == pytest.approx(2e-9)
+    assert spice_number("1.5e-9") == pytest.approx(1.5e-9)
+    assert spice_number("1MEG") == pytest.approx(1e6)
+    assert spice_number("1m") == pytest.approx(1e-3)
+    assert spice_number("0.75") == pytest.approx(0.75)
+    for text in ("{lp}", "0,75", "n1", ""):
+        with pytest.raises(ValueError):
+            spice_number(text)
+
+
+def test_uncoupled_primaries_are_not_passive():
+    # Unit windings: the least eigenvalue is 1 - 0.75 sqrt(2) nH
+    (verdict,) = check(CASES / "three_winding_k000.sp")
+    assert verdict.windings == 3
+    assert not verdict.passive
+    assert verdict.least_eigenvalue == pytest.approx((1 - 0.75 * np.sqrt(2)) * 1e-9, rel=1e-9)
+
+
+def test_primaries_coupled_half_are_passive():
+    # Symmetric part [[1.5, 0.75 sqrt(2)], [0.75 sqrt(2), 1]] gives (2.5 - sqrt(4.75)) / 2 nH
+    (verdict,) = check(CASES / "three_winding_k050.sp")
+    assert verdict.passive
+    assert verdict.least_eigenvalue == pytest.approx((2.5 - np.sqrt(4.75)) / 2 * 1e-9, rel=1e-9)
+
+
+def test_garbled_coupling_fails():
+    with pytest.raises(MeasurementError, match="not a number: 0,75"):
+        check(CASES / "three_winding_garbled.sp")
+
+
+@pytest.mark.parametrize("card, message", [
+    ("K3 L2 LS", "expected"),
+    ("K3 L2 LX 0.75", "not defined"),
+    ("K3 L1 LS 0.75 extra", "expected"),
+    ("K3 L2 L2 0.75", "self-couples"),
+    ("K3 L2 LS 0.5", "repeats"),
+    ("L3 P3 VSS {lp}", "not a number"),
+    ("L3 P3 VSS -1n", "not a positive"),
+])
+def test_unreadable_card_fails(tmp_path, card, message):
+    text = (CASES / "three_winding_k050.sp").read_text()
+    text = text.replace(".ends", card + "\n.ends")
+    (tmp_path / "case.sp").write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        check(tmp_path / "case.sp")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        check(tmp_path / "none.sp")
+
+
+@pytest.mark.parametrize("name", ["cavpa_comb.sp", "cavpa_balun.sp", "cavpa_drv.sp"])
+def test_project_transformers_are_passive(name):
+    verdicts = check(ROOT / "spice" / name)
+    assert verdicts
+    for verdict in verdicts:
+        assert verdict.passive, (verdict.subcircuit, verdict.least_eigenvalue)

@@ -1,0 +1,45 @@
+# Design notes
+
+Each failure met while designing cavpa, with its cause and the fix that is now in the
+design. Figures come from schematic simulations at typical unless a corner is named.
+
+## RF path
+
+- **Interstage peaked at 2.6 GHz and moved with the code.** The undamped coupled pair
+  (6 nH windings, k = 0.75, Q = 12) peaks sharply, and the PA gate capacitance grows
+  from 0.9 to 1.3 fF/um between 0.35 and 0.6 V of gate bias. The gate swing fell from
+  2.3 to 1.0 V peak-to-peak as the bias rose, so the output stopped rising with the
+  code. A hand calculation also gave 7 dB of loss at the 0.9x MIM corner. Fix: 1.2 kohm
+  rppd across each winding (loaded Q near 4), with the driver widened to 120 um to
+  win the gain back. The gate swing now stays within 0.1 V over the code range.
+- **The cascode held the output near +10 dBm.** With 480 um sg13_hv cascodes and the
+  gates at VPA, 40 mA of peak current needs about 1.4 V of gate-source voltage, which
+  pulls the sg13_lv drain into triode at the current peak. Fix: 960 um cascodes. The
+  extra drain capacitance is absorbed by the combiner's tuning.
+- **A wider sg13_lv device gave no more power.** At 240 um the gate capacitance
+  detuned the interstage and the gate swing fell by a third. The common-source device
+  stays at 160 um.
+- **The driver was far too weak at first.** At 30 um and 0.5 V of gate bias it drew
+  0.17 mA a side, and the interstage gave less than unity gain. The driver now runs
+  from a 1:48 replica at about 0.64 V.
+
+## Calibration logic
+
+- **vlnggen named its output `.so`.** It takes the library name from the first source
+  ending in `.v`. The Makefile passes the source through a link named `cavpa_sar.v`.
+- **ngspice took the Verilator flags as its own.** The build calls `ngspice -- vlnggen`.
+- **A reset that starts low never reached the logic.** d_cosim gives the inputs their
+  first values with no edge, so the asynchronous reset never fired. Every flop now
+  clears to zero in its reset state (the code is stored as its offset from 10000), and
+  Verilator builds with `--x-initial 0`.
+- **Two cavpa_cal instances in one deck crash ngspice.** Instances of one d_cosim
+  library share its static state. Only one may be placed in a deck. This is noted in
+  the subcircuit and is not fixed.
+
+## Measurement
+
+- **`wrs2p` wrote nothing.** It needs a vector `Rbase`, which the `.sp` analysis does
+  not make. The sparam deck sets `let Rbase = 50` before each write.
+- **wrdata heads node voltages `v(name)`.** The reader takes `v(name)` as `name`.
+- **Empty and unordered inputs only warned.** numpy's `loadtxt` warns on a file with a
+  header and no rows, and scikit-rf warns on frequencies out of order. Both now fail.
