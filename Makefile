@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 SIGNOFF := signoff
 CORNER ?= tt
 DESIGN_BENCHES := detpair cmp cal codesweep drivesweep settle
@@ -29,10 +32,15 @@ signoff: logic
 
 # DESIGN BENCHES
 # Each prints its figures at CORNER and keeps them under runs/, where the
-# results quoted in doc/ are taken from.
+# results quoted in doc/ are taken from. AT sets bench parameters, such as
+# AT=code=25.
+RECORD = runs/$@.$(CORNER)$(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT)))).txt
+comma := ,
+
 $(DESIGN_BENCHES): logic
 	mkdir -p runs
-	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) | tee runs/$@.$(CORNER).txt
+	echo "# Written by make $@ CORNER=$(CORNER)$(if $(AT), AT=$(AT))" > $(RECORD)
+	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) | tee -a $(RECORD)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 cavpa output power against code at the calibration drive
 
-* The RF path and its bias are wired as in the top cell, with the code from
-* the bench, so each code is held while the output settles.
+* The RF path and its bias are wired as in the top cell. The bench counts the
+* code up from 0 to 31, one code every 40 ns, with 100 ps edges.
 
 .param f0=2.44g
 
@@ -10,11 +10,11 @@ Vpa vpa 0 {vdd}
 Vcore vddc 0 {vcore}
 
 * CODE
-Vb4 code4 0 0
-Vb3 code3 0 0
-Vb2 code2 0 0
-Vb1 code1 0 0
-Vb0 code0 0 0
+Vb4 code4 0 PULSE(0 {vcore} 640n 100p 100p 639.9n 1280n)
+Vb3 code3 0 PULSE(0 {vcore} 320n 100p 100p 319.9n 640n)
+Vb2 code2 0 PULSE(0 {vcore} 160n 100p 100p 159.9n 320n)
+Vb1 code1 0 PULSE(0 {vcore} 80n 100p 100p 79.9n 160n)
+Vb0 code0 0 PULSE(0 {vcore} 40n 100p 100p 39.9n 80n)
 
 * RF DRIVE AND REFERENCE
 Vdrive rfsrc 0 SIN(0 0.1002 {f0})
@@ -35,34 +35,24 @@ XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 
 .control
 save v(rfout) v(vg_pa)
-let supply = @vcore[dc]
-let previous = 0
-let step_max = 0
+tran 5p 1280n 0 10p
+let step_max = -100
 let step_min = 100
 let code = 0
-while code < 32
-  let b4 = floor(code / 16)
-  let b3 = floor((code - 16 * b4) / 8)
-  let b2 = floor((code - 16 * b4 - 8 * b3) / 4)
-  let b1 = floor((code - 16 * b4 - 8 * b3 - 4 * b2) / 2)
-  let b0 = code - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
-  alter vb4 dc = b4 * supply
-  alter vb3 dc = b3 * supply
-  alter vb2 dc = b2 * supply
-  alter vb1 dc = b1 * supply
-  alter vb0 dc = b0 * supply
-  tran 5p 40n 0 10p
-  meas tran vrms rms v(rfout) from=23.606557n to=39.999999n
-  meas tran vgpa avg v(vg_pa) from=23.606557n to=39.999999n
+while code lt 32
+  let stop = (code + 1) * 40n - 0.1n
+  let start = stop - 40 / 2.44g
+  meas tran vrms rms v(rfout) from=$&start to=$&stop
+  meas tran vgpa avg v(vg_pa) from=$&start to=$&stop
   let pout = 10 * log10(vrms^2 / 50 / 1m)
-  if code = 0
+  if code eq 0
     let first = pout
   else
     let step = pout - previous
-    if step > step_max
+    if step gt step_max
       let step_max = step
     end
-    if step < step_min
+    if step lt step_min
       let step_min = step
     end
   end

@@ -18,7 +18,10 @@ Vb1 code1 0 {vcore * (floor(code / 2) - 2 * floor(code / 4))}
 Vb0 code0 0 {vcore * (code - 2 * floor(code / 2))}
 
 * RF DRIVE AND REFERENCE
-Vdrive rfsrc 0 SIN(0 0.1002 {f0})
+* Nine drive levels of 40 ns each, -40 to -10 dBm available
+Bdrive rfsrc 0 V=pwl(time, 0, 6.325m, 40n, 6.325m, 40.1n, 20.0m, 80n, 20.0m, 80.1n, 35.57m, 120n, 35.57m,
++ 120.1n, 63.25m, 160n, 63.25m, 160.1n, 79.62m, 200n, 79.62m, 200.1n, 100.2m, 240n, 100.2m,
++ 240.1n, 126.2m, 280n, 126.2m, 280.1n, 158.9m, 320n, 158.9m, 320.1n, 200.0m) * sin(2 * pi * {f0} * time)
 Rdrive rfsrc rfin 50
 Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50
@@ -35,22 +38,24 @@ XDET rfout refin vb_det detm detr vddc 0 cavpa_det
 XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 
 .control
-save v(rfout) v(rfsrc)
+save v(rfout)
+tran 5p 360n 0 10p
 let gain_max = -100
-let gain_small = 0
-foreach dbm -40 -30 -25 -20 -18 -16 -14 -12 -10
-  let amplitude = sqrt(8 * 50 * 1m * 10^($dbm / 10))
-  alter vdrive sin = [ 0 $&amplitude 2.44g ]
-  tran 5p 40n 0 10p
-  meas tran vrms rms v(rfout) from=23.606557n to=39.999999n
-  let gain = 10 * log10(vrms^2 / 50 / 1m) - $dbm
-  if $dbm = -40
+let level = 0
+while level lt 9
+  let stop = (level + 1) * 40n - 0.1n
+  let start = stop - 40 / 2.44g
+  meas tran vrms rms v(rfout) from=$&start to=$&stop
+  let drive = -40 + 10 * (level gt 0) + 5 * (level gt 1) + 5 * (level gt 2) + 2 * (level gt 3) + 2 * (level gt 4) + 2 * (level gt 5) + 2 * (level gt 6) + 2 * (level gt 7)
+  let gain = 10 * log10(vrms^2 / 50 / 1m) - drive
+  if level = 0
     let gain_small = gain
   end
-  if gain > gain_max
+  if gain gt gain_max
     let gain_max = gain
   end
-  echo "drive $dbm dBm gain $&gain dB"
+  echo "drive $&drive dBm gain $&gain dB"
+  let level = level + 1
 end
 let gain_ss_db = gain_small
 let expansion_db = gain_max - gain_small

@@ -39,7 +39,9 @@ save v(rfout) v(rfsrc) v(rstn) v(done) v(code4) v(code3) v(code2) v(code1) v(cod
 save v(xdut.xdrv.xp) v(xdut.xdrv.xn) v(xdut.xdrv.dp) v(xdut.xdrv.dn)
 save v(xdut.xpa.x1p) v(xdut.xpa.x1n) v(xdut.xpa.x2p) v(xdut.xpa.x2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
-tran 5p 1.68u 0 10p
+save v(xdut.xdet.dm) v(xdut.xdet.dr)
+option interp
+tran 8p 1.68u 0.6u 8p
 
 * WAVEFORMS FOR THE POST
 let rfout = v(rfout)
@@ -61,6 +63,8 @@ let vds_lv_pa_1p = v(xdut.xpa.x1p)
 let vds_lv_pa_1n = v(xdut.xpa.x1n)
 let vds_lv_pa_2p = v(xdut.xpa.x2p)
 let vds_lv_pa_2n = v(xdut.xpa.x2n)
+let vds_lv_det_m = v(xdut.xdet.dm)
+let vds_lv_det_r = v(xdut.xdet.dr)
 let vds_hv_drv_p = v(xdut.xdrv.dp) - v(xdut.xdrv.xp)
 let vds_hv_drv_n = v(xdut.xdrv.dn) - v(xdut.xdrv.xn)
 let vds_hv_pa_1p = v(xdut.d1p) - v(xdut.xpa.x1p)
@@ -69,7 +73,7 @@ let vds_hv_pa_2p = v(xdut.d2p) - v(xdut.xpa.x2p)
 let vds_hv_pa_2n = v(xdut.d2n) - v(xdut.xpa.x2n)
 set wr_vecnames
 set wr_singlescale
-wrdata pa_cal.dat rfout rfsrc rstn done code4 code3 code2 code1 code0 vpa ipa vcore icore vds_lv_drv_p vds_lv_drv_n vds_lv_pa_1p vds_lv_pa_1n vds_lv_pa_2p vds_lv_pa_2n vds_hv_drv_p vds_hv_drv_n vds_hv_pa_1p vds_hv_pa_1n vds_hv_pa_2p vds_hv_pa_2n
+wrdata pa_cal.dat rfout rfsrc rstn done code4 code3 code2 code1 code0 vpa ipa vcore icore vds_lv_drv_p vds_lv_drv_n vds_lv_pa_1p vds_lv_pa_1n vds_lv_pa_2p vds_lv_pa_2n vds_lv_det_m vds_lv_det_r vds_hv_drv_p vds_hv_drv_n vds_hv_pa_1p vds_hv_pa_1n vds_hv_pa_2p vds_hv_pa_2n
 .endc
 
 .end

@@ -1,9 +1,57 @@
-startup probe
-V1 a 0 {vcore}
-R1 a b 1k
-X1 c b a 0 sg13g2_buf_2
+Constant-gm reference start-up from a core-supply ramp
+
+* SUPPLIES
+* VDDC ramps from 0 V in 1 us through the pad and package resistance.
+VCORE SUP 0 pwl(0 0 1u {vcore})
+RCORE SUP VDDC 2
+CCORE VDDC 0 100p
+VPA VPA 0 {vdd}
+
+* DEVICE UNDER TEST
+XREF PB NB VDDC 0 cavpa_ref
+
+* LOAD
+* The bias block at the reset code (10000) loads PB as it does in the chip.
+XBIAS VDDC 0 0 0 0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC 0 cavpa_bias
+
+* CURRENT PROBE
+* One PMOS unit copies the reference current into a diode, and the meter sits
+* outside the loop.
+XMP PROBE PB VDDC VDDC sg13_lv_pmos w=4u l=1u
+VMEAS PROBE SINK 0
+XMD SINK SINK 0 0 sg13_lv_nmos w=2u l=1u
+
 .control
-op
-print v(c)
+save v(vddc) i(vmeas) v(vg_pa)
+tran 2n 20u 0 2n
+meas tran ifinal avg i(vmeas) from=18u to=20u
+meas tran vfinal avg v(vddc) from=18u to=20u
+meas tran vgfinal avg v(vg_pa) from=18u to=20u
+let vlevel = 0.9*vfinal
+meas tran tsupply when v(vddc)=$&vlevel rise=1
+
+* The settling time runs from VDDC at 90% to the last time that the copy is
+* below 90% of its final value. A reference that is up before VDDC reaches 90%
+* reads 0.
+let low = i(vmeas) lt 0.9*ifinal
+let tcurrent = vecmax(low*time)
+let t_vddc90_us = tsupply*1e6
+let t_iref90_us = tcurrent*1e6
+let iref_ua = ifinal*1e6
+print iref_ua t_vddc90_us t_iref90_us
+
+* A copy under 2 uA means that the reference never started, and the settling
+* time is then left unprinted so that the run fails.
+if iref_ua gt 2
+  let settle_us = max(t_iref90_us-t_vddc90_us, 0)
+  print settle_us
+
+* VG_PA must be within 1% of its final value before RSTN may rise.
+  let off = abs(v(vg_pa) - vgfinal) gt 0.01*vgfinal
+  let vgpa_settle_us = max(vecmax(off*time)*1e6 - t_vddc90_us, 0)
+  print vgpa_settle_us
+else
+  echo "error: reference current $&iref_ua uA at the end of the run"
+end
 .endc
 .end

@@ -1,5 +1,8 @@
 .subckt cavpa_bias B4 B3 B2 B1 B0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC VSS
 
+* Every current here is a pmos copy of the reference unit on PB. NB is not
+* used inside this block.
+
 * BIT INVERTERS
 XI4P B4N B4 VDDC VDDC sg13_lv_pmos w=1u l=0.13u
 XI4N B4N B4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -39,7 +42,7 @@ XS0B VSS B0 S0 VDDC sg13_lv_pmos w=0.5u l=0.13u
 * PA GATE REPLICA
 XMR REP REP VSS VSS sg13_lv_nmos w=2.5u l=0.13u         ; one finger of the PA device, 1:64
 XRR REP VG_PA VSS rppd w=1u l=1.6u b=0                  ; 0.5 kohm isolates the replica from gate RF
-XCR VG_PA VSS cap_cmim w=30u l=30u                      ; 1.35 pF holds the centre tap at RF, tau under 2 ns
+XCR VG_PA VSS cap_cmim w=20u l=20u                      ; 0.6 pF holds the centre tap at RF
 
 * DRIVER GATE REPLICA
 XPD DRV PB VDDC VDDC sg13_lv_pmos w=32u l=1u ng=8       ; 80 uA, 8 reference units
@@ -48,12 +51,12 @@ XRD DRV VG_DRV VSS rppd w=1u l=1.6u b=0
 XCD VG_DRV VSS cap_cmim w=20u l=20u                     ; 0.6 pF holds the balun centre tap
 
 * CASCODE GATE
-XRC VPA VCAS VSS rppd w=1u l=38u b=0                    ; 10 kohm with 5 pF filters the PA supply
+XRC VPA VCAS VSS rppd w=2u l=3.6u b=0                   ; 500 ohm, so the gates recover from RF charge in 3 ns
 XCC VCAS VSS cap_cmim w=58u l=58u                       ; 5 pF returns the cascode gates' RF to ground
 
 * DETECTOR BIAS
 XPB DET PB VDDC VDDC sg13_lv_pmos w=4u l=1u             ; 10 uA, one reference unit
-XMB DET DET VSS VSS sg13_lv_nmos w=1u l=1u              ; replica of the detector device
+XMB DET DET VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8     ; replica of the detector device
 XRB DET VB_DET VSS rppd w=1u l=1.6u b=0
 XCB VB_DET VSS cap_cmim w=10u l=10u
 
