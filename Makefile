@@ -40,7 +40,7 @@ comma := ,
 $(DESIGN_BENCHES): logic
 	mkdir -p runs
 	echo "# Written by make $@ CORNER=$(CORNER)$(if $(AT), AT=$(AT))" > $(RECORD)
-	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) | tee -a $(RECORD)
+	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) --out build/design/$@.$(CORNER) | tee -a $(RECORD)
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ cavpa closed-loop calibration and the rows at the calibrated code
 .param f0=2.44g
 .param drive=0.1002       $ open-circuit amplitude, -16 dBm available from 50 ohm
 .param small=0.006325     $ -40 dBm available
-.param tstep=1.55u        $ drive step, after the calibrated window
+.param tstep=1.8u         $ drive step, after the calibrated window
 
 * SUPPLIES
 Vpa vpa_source 0 PWL(0 0 100n {vdd})
@@ -21,11 +21,12 @@ Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50
 
 * CLOCK AND RESET
-* Rising clock edges fall at 20 ns + k * 50 ns. RSTN rises 25 ns away from them.
+* Rising clock edges fall at 20 ns + k * 50 ns. RSTN rises 25 ns away from them,
+* after VG_PA has settled at every corner (0.7 us after VDDC at ss_cold).
 Vclk clk_source 0 PULSE(0 {vcore} 20n 200p 200p 24.8n 50n)
 Rclk clk_source clk_in 50
 Xclk_buffer clk clk_in vddc 0 sg13g2_buf_2
-Vrstn rstn_source 0 PWL(0 0 745n 0 745.2n {vcore})
+Vrstn rstn_source 0 PWL(0 0 995n 0 995.2n {vcore})
 Rrstn rstn_source rstn_in 50
 Xrstn_buffer rstn rstn_in vddc 0 sg13g2_buf_2
 
@@ -41,7 +42,7 @@ save v(xdut.xpa.x1p) v(xdut.xpa.x1n) v(xdut.xpa.x2p) v(xdut.xpa.x2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
 save v(xdut.xdet.dm) v(xdut.xdet.dr)
 option interp
-tran 8p 1.68u 0.6u 8p
+tran 8p 1.93u 0.85u 8p
 
 * WAVEFORMS FOR THE POST
 let rfout = v(rfout)

@@ -21,7 +21,7 @@ test:
 	mkdir -p $(BUILD)/tests
 	@status=0; \
 	for bench in $(TESTS); do \
-	    iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/tests/$$bench.vvp \
+	    iverilog -g2012 -Wall -Wno-timescale -I ../tests/logic -o $(BUILD)/tests/$$bench.vvp \
 	        ../tests/logic/$$bench.sv cavpa_sar.sv || exit 1; \
 	    vvp -n $(BUILD)/tests/$$bench.vvp > $(BUILD)/tests/$$bench.log 2>&1; \
 	    tail -n 1 $(BUILD)/tests/$$bench.log | sed "s/^/$$bench: /"; \

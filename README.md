@@ -20,7 +20,41 @@ and a 20 MHz successive-approximation loop sets the 5-bit bias code.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/cavpa.toml` on commit COMMIT, every
+block simulated from its schematic (nothing is drawn yet). At typical the loop settles
+on code 21 and meets +11 dBm. At the other three corners it runs to the end of the code
+range (code 31 at ss_hot and ss_cold, code 0 at ff_cold), because the code moves the
+output by only 2.3 to 3.8 dB while the output before calibration spreads over 10.7 dB. Those
+rows stand in `signoff/pending`, with every part that is not built yet.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| calibrated output power (dBm) | 10 to 12 | 11.12 | 5.10 | 6.35 | 13.01 |
+| code after calibration | | 21 | 31 | 31 | 0 |
+| output power at the reset code (dBm) | printed | 10.83 | 3.90 | 5.23 | 14.58 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 24.62 | 21.37 | 18.65 | 19.37 |
+| PAE at the calibrated output (%) | at least 12 | 18.56 | 7.86 | 10.97 | 23.81 |
+| DC power at the calibrated output (mW) | at most 100 | 69.62 |  |  |  |
+| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.90 | 0.95 | 0.94 | 1.09 |
+| peak Vds, sg13_hv (V) | at most 3.3 | 1.53 | 1.41 | 1.33 | 1.52 |
+| least Rollett K, 0.1 to 10 GHz | above 1 | 35.9 | 63.3 | 88.1 | 24.4 |
+| greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.87 | 0.87 | 0.87 | 0.87 |
+| reference start-up (us) | at most 10 | 0.34 | 0.54 | 0.70 | 0.18 |
+| VG_PA settled after VDDC (us) | at most 20 | 0.37 | 0.57 | 0.70 | 0.20 |
+| second harmonic, stretch (dBc) | at most -30 | -83.5 | -90.1 | -86.8 | -80.2 |
+| PAE at typical, stretch (%) | at least 20 | 18.56 |  |  |  |
+
+The model rows (P1dB, the mismatch run and the agreement), the logic's own benches and
+its OpenROAD flow are not built yet. The design-bench results and the review findings
+that they cover are in `doc/results.md` and `doc/design_review.rst`.
+
+## Start-up
+
+RSTN must stay low for at least 20 us after VPA and VDDC are valid, with the drive and
+the reference tone present. The reference and VG_PA settle within 0.7 us at every corner
+(start-up bench above). With that rule the loop never calibrates against a bias that is
+still moving. The pa_cal bench itself releases RSTN at 995 ns to keep its run short. That is after
+VG_PA has settled at every corner, since VDDC reaches 90% at 90 ns there.
 
 ## Use
 
@@ -48,7 +82,19 @@ judges every row of `signoff/cavpa.limits.toml`. Its last line is the verdict, a
 
 ## Run time
 
-RUN_TIME
+CI (`.ci/run` on a fresh clone, 8 cores) takes about CI_MINUTES minutes, most of it in
+`signoff run`, whose twelve bench runs (three benches at four corners) run in parallel.
+The CPU time of one run of each bench, at tt:
+
+| bench | CPU a run | budget |
+|---|---|---|
+| pa_cal | 10 min | 6 min |
+| sparam | 2 s | 1 min |
+| startup | 10 s | 1 min |
+
+pa_cal runs over its budget because the transient covers 1.93 us of the whole circuit
+at 8 ps steps. The four corners of pa_cal set the length of the sign-off run (11 minutes
+of wall time, 37 CPU-minutes in all).
 
 ## Layout of the repository
 

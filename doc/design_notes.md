@@ -23,6 +23,44 @@ design. Figures come from schematic simulations at typical unless a corner is na
   0.17 mA a side, and the interstage gave less than unity gain. The driver now runs
   from a 1:48 replica at about 0.64 V.
 
+- **The output crept up for 300 ns after every start.** The cascode gates were fed
+  from VPA through 10 kohm into 5 pF. When the drive starts, the charge that the
+  cascodes' nonlinear gate capacitance takes pulls VCAS down by 40 mV, and it came back
+  with a 50 ns time constant, moving the output by 0.4 dB. Fix: 500 ohm, so VCAS
+  recovers in a few nanoseconds.
+- **VG_PA settled in 33 ns after the full code step.** The 1.35 pF centre-tap capacitor
+  was larger than the centre tap needs. At 0.6 pF the full step settles to 1% in 21.5 ns.
+
+## Detectors, comparator and reference
+
+- **The reference current moved 5% per 100 mV of VDDC.** The drain of the
+  resistor-side device of the beta multiplier followed VDDC. A cascode on that device,
+  biased from a long diode, cut this to about 2% per 100 mV.
+- **The detectors settled slowly after an amplitude change.** The gate's DC level moves
+  with the RF amplitude and recovered through a 54 kohm gate feed, leaving 4.7% of a
+  step after 50 ns. The gate feed is now 4.3 kohm. It takes about 1% of REFIN, so the tap
+  units are 29 against 5 (a ratio of 5.80) to centre the balance.
+- **The first StrongARM always decided one way.** The NAND latch behind it loaded its
+  two outputs unequally, depending on its state. Inverters now sit in front of a NOR
+  latch.
+- **OUT glitched low at every strobe.** Both latch outputs pass mid-rail together. Each
+  inverter's pmos now takes its source from the opposite latch output.
+- **The StrongARM alone had 3 mV of offset (one sigma) and kicked 0.5 pF onto the
+  detector filters.** A static resistor-loaded preamp (80 um2 input pair, gain 5 to 9,
+  about 27 uA) with neutralising capacitors now sits ahead of the latch. It isolates
+  the filters and brings the offset to about 1.2 mV (one sigma, 20 fixed-seed samples
+  at tt). That is 3.5 mV at three sigma against the 3 mV budget, which stays open for
+  the mismatch work.
+
+## Benches
+
+- **A `>` in a control-language expression became an output redirect.** ngspice read
+  `(level > 0)` as "write to a file named 0". The benches use `gt` and `lt`.
+- **A second transient after `alter` stopped with "timestep too small".** Repeated
+  transients from a fresh operating point failed at the start on the core supply
+  branch. The code and drive sweeps are now one transient each, with the code counted
+  by pulse sources and the drive stepped by a piecewise-linear envelope.
+
 ## Calibration logic
 
 - **vlnggen named its output `.so`.** It takes the library name from the first source
