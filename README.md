@@ -20,7 +20,7 @@ and a 20 MHz successive-approximation loop sets the 5-bit bias code.
 
 ## Results
 
-The figures below come from `signoff run signoff/cavpa.toml` on commit COMMIT, every
+The figures below come from `signoff run signoff/cavpa.toml` on commit 96019ba, every
 block simulated from its schematic (nothing is drawn yet). At typical the loop settles
 on code 21 and meets +11 dBm. At the other three corners it runs to the end of the code
 range (code 31 at ss_hot and ss_cold, code 0 at ff_cold), because the code moves the
