@@ -25,10 +25,10 @@ pytest:
 logic-test:
 	$(MAKE) -C rtl test
 
+# The pending list is printed whatever the verdict, and the verdict is kept.
 signoff: logic
-	$(SIGNOFF) run signoff/cavpa.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; $(SIGNOFF) run signoff/cavpa.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # DESIGN BENCHES
 # Each prints its figures at CORNER and keeps them under runs/, where the
