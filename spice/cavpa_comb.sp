@@ -1,10 +1,3 @@
-* Parallel-combining output transformer. Each centre-tapped primary is split
-* into two halves that couple 0.5 to each other. The half-to-secondary and
-* half-to-half couplings below give exactly k = 0.75 from each differential
-* primary to the secondary and k = 0.5 between the two primaries, which keeps
-* the coupling matrix positive definite (least eigenvalue 0.21 nH).
-* Series resistors set Q = 12 at 2.44 GHz on every winding.
-
 .subckt cavpa_comb D1P D1N D2P D2N RFOUT VPA VSS
 
 * PRIMARY 1
@@ -24,6 +17,9 @@ LS RFOUT NS 1.65n                     ; turns about 1:1 for 95 ohm per unit from
 RS NS VSS 2.11
 
 * COUPLING
+* Each centre-tapped primary is split into halves that couple 0.5. The couplings
+* below then give exactly k = 0.75 from each primary to the secondary and 0.5
+* between the primaries, which keeps the inductance matrix positive definite.
 K1AB L1A L1B 0.5
 K2AB L2A L2B 0.5
 K1A2A L1A L2A 0.375                   ; 2 k' / (1 + 0.5) = 0.5 between primaries

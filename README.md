@@ -82,7 +82,8 @@ judges every row of `signoff/cavpa.limits.toml`. Its last line is the verdict, a
 
 ## Run time
 
-CI (`.ci/run` on a fresh clone, 8 cores) takes about CI_MINUTES minutes, most of it in
+CI (`.ci/run` on a fresh clone of commit b8838fc, 8 cores, empty HOME) took 12 minutes
+(39 CPU-minutes), most of it in
 `signoff run`, whose twelve bench runs (three benches at four corners) run in parallel.
 The CPU time of one run of each bench, at tt:
 
