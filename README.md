@@ -83,15 +83,14 @@ judges every row of `signoff/cavpa.limits.toml`. Its last line is the verdict, a
 ## Run time
 
 CI (`.ci/run` on a fresh clone of commit b8838fc, 8 cores, empty HOME) took 12 minutes
-(39 CPU-minutes), most of it in
-`signoff run`, whose twelve bench runs (three benches at four corners) run in parallel.
-The CPU time of one run of each bench, at tt:
+(39 CPU-minutes), most of it in `signoff run`, whose twelve bench runs (three benches at
+four corners) run in parallel. The CPU time of one run of each bench:
 
 | bench | CPU a run | budget |
 |---|---|---|
-| pa_cal | 10 min | 6 min |
-| sparam | 2 s | 1 min |
-| startup | 10 s | 1 min |
+| pa_cal | about 9 min (36 min for its four corners) | 6 min |
+| sparam | 2 s at tt | 1 min |
+| startup | 10 s at tt | 1 min |
 
 pa_cal runs over its budget because the transient covers 1.93 us of the whole circuit
 at 8 ps steps. The four corners of pa_cal set the length of the sign-off run (11 minutes
