@@ -21,7 +21,7 @@ KPB LP LSB 0.65
 XC1 RFIN VSS cap_cmim w=33.7u l=33.7u ; 1.7 pF input match
 XC2 INP INN cap_cmim w=7.75u l=7.75u  ; 0.09 pF with the driver gates resonates the secondary
 XRT INP INN VSS rppd w=1u l=4.35u b=0 ; 1.2 kohm, sets the input match and the gate swing
-XCW1 INP VSS cparasitic c=10f         ; 100 um secondary lead to the driver gates
+XCW1 INP VSS cparasitic c=10f         ; 100 um secondary feed to the driver gates
 XCW2 INN VSS cparasitic c=10f
 
 .ends cavpa_balun
