@@ -40,15 +40,16 @@ XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 .control
 save v(rfout)
 tran 5p 360n 0 10p
+compose drives values (-40) (-30) (-25) (-20) (-18) (-16) (-14) (-12) (-10)
 let gain_max = -100
 let level = 0
 while level lt 9
   let stop = (level + 1) * 40n - 0.1n
   let start = stop - 40 / 2.44g
   meas tran vrms rms v(rfout) from=$&start to=$&stop
-  let drive = -40 + 10 * (level gt 0) + 5 * (level gt 1) + 5 * (level gt 2) + 2 * (level gt 3) + 2 * (level gt 4) + 2 * (level gt 5) + 2 * (level gt 6) + 2 * (level gt 7)
+  let drive = drives[level]
   let gain = 10 * log10(vrms^2 / 50 / 1m) - drive
-  if level = 0
+  if level eq 0
     let gain_small = gain
   end
   if gain gt gain_max

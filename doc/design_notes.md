@@ -54,8 +54,9 @@ design. Figures come from schematic simulations at typical unless a corner is na
 
 ## Benches
 
-- **A `>` in a control-language expression became an output redirect.** ngspice read
-  `(level > 0)` as "write to a file named 0". The benches use `gt` and `lt`.
+- **A `>` in a `let` expression became an output redirect.** ngspice read
+  `let drive = ... (level > 0)` as "write to a file named 0". The benches use `gt`
+  and `lt` in `let`.
 - **A second transient after `alter` stopped with "timestep too small".** Repeated
   transients from a fresh operating point failed at the start on the core supply
   branch. The code and drive sweeps are now one transient each, with the code counted
