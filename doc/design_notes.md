@@ -2,6 +2,9 @@
 
 Each failure met while designing cavpa, with its cause and the fix that is now in the
 design. Figures come from schematic simulations at typical unless a corner is named.
+Those of the RF path, the detectors, the comparator and the reference were taken from
+scratch decks during design, which are not kept. Figures after a fix that a make target
+prints (settling, detector pair, comparator) are in `doc/results.md` with their runs.
 
 ## RF path
 
