@@ -3,9 +3,9 @@ SHELL := /bin/bash
 
 SIGNOFF := signoff
 CORNER ?= tt
-DESIGN_BENCHES := detpair cmp cal codesweep drivesweep settle
+DESIGN_BENCHES := detpair cmp cal codesweep drivesweep settle cmp_offset det_cal
 
-.PHONY: all logic pa_cal test pytest logic-test signoff $(DESIGN_BENCHES) clean
+.PHONY: all logic pa_cal test pytest logic-test signoff $(DESIGN_BENCHES) crossings layout layout-png extract clean FORCE
 
 all: pa_cal
 
@@ -25,9 +25,14 @@ pytest:
 logic-test:
 	$(MAKE) -C rtl test
 
-# The pending list is printed whatever the verdict, and the verdict is kept.
-signoff: logic
-	@status=0; $(SIGNOFF) run signoff/cavpa.toml || status=$$?; \
+# Every configuration in signoff/ is run. The pending list is printed whatever
+# the verdict, and any failing verdict fails the target.
+CONFIGS := $(wildcard signoff/*.toml)
+
+signoff: logic extract
+	@status=0; for config in $(filter-out signoff/cavpa.limits.toml,$(CONFIGS)); do \
+	    $(SIGNOFF) run $$config || status=$$?; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # DESIGN BENCHES
@@ -41,6 +46,44 @@ $(DESIGN_BENCHES): logic
 	mkdir -p runs
 	echo "# Written by make $@ CORNER=$(CORNER)$(if $(AT), AT=$(AT))" > $(RECORD)
 	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) --out build/design/$@.$(CORNER) | tee -a $(RECORD)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI. make -j4 crossings runs four at a time.
+CROSSING_CORNERS := ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs
+CROSSING_BENCHES := drivesweep startup settle det cmp_offset cal
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),runs/crossings/$(bench).$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+
+runs/crossings/%.txt: logic FORCE
+	mkdir -p runs/crossings
+	echo "# Written by make crossings" > $@
+	$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* | tee -a $@
+
+FORCE:
+
+# LAYOUT
+# Magic draws the detector pair and the power-stage core from the kit's device
+# generators.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cavpa_det.tcl > cavpa_det.log 2>&1
+	python3 layout/finish_gds.py build/layout/cavpa_det_magic.gds build/layout/cavpa_det.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cavpa_pa.tcl > cavpa_pa.log 2>&1
+	python3 layout/finish_gds.py build/layout/cavpa_pa_magic.gds build/layout/cavpa_pa.gds
+
+# Magic extracts the core finger by finger. The fingers are merged back into
+# the kit's multi-finger devices, which simulate about ten times faster.
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml cavpa_pa
+	python3 layout/merge_fingers.py build/extracted/cavpa_pa.spice build/extracted/cavpa_pa_merged.spice
+
+layout-png: layout
+	python3 layout/snapshot.py build/layout/cavpa_det.gds doc/cavpa_det_layout.png
+	python3 layout/snapshot.py build/layout/cavpa_pa.gds doc/cavpa_pa_layout.png 1800x220
 
 clean:
 	rm -rf build

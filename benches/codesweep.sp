@@ -45,6 +45,9 @@ while code lt 32
   meas tran vrms rms v(rfout) from=$&start to=$&stop
   meas tran vgpa avg v(vg_pa) from=$&start to=$&stop
   let pout = 10 * log10(vrms^2 / 50 / 1m)
+  if code eq 16
+    let reset_code = pout
+  end
   if code eq 0
     let first = pout
   else
@@ -65,7 +68,8 @@ let step_max_db = step_max
 let step_min_db = step_min
 let pout_code0_dbm = first
 let pout_code31_dbm = previous
-print range_db step_max_db step_min_db pout_code0_dbm pout_code31_dbm
+let pout_code16_dbm = reset_code
+print range_db step_max_db step_min_db pout_code0_dbm pout_code16_dbm pout_code31_dbm
 .endc
 
 .end

@@ -15,7 +15,12 @@ Vcore vcore_source 0 PWL(0 0 100n {vcore})
 Rcore vcore_source vddc 0.1
 
 * RF DRIVE AND REFERENCE
-Bdrive rfsrc 0 V=(time < {tstep} ? {drive} : {small}) * sin(2 * pi * {f0} * time)
+* After the small-signal window the drive climbs from -30 to 0 dBm available in
+* eight levels of 22 ns, for Psat and P1dB at the calibrated code.
+Bdrive rfsrc 0 V=(time < {tstep} ? {drive} : pwl(time, 0, {small}, 1.87u, {small}, 1.8701u, 0.0200,
++ 1.892u, 0.0200, 1.8921u, 0.0632, 1.914u, 0.0632, 1.9141u, 0.1002, 1.936u, 0.1002, 1.9361u, 0.1589,
++ 1.958u, 0.1589, 1.9581u, 0.2245, 1.98u, 0.2245, 1.9801u, 0.3170, 2.002u, 0.3170, 2.0021u, 0.4477,
++ 2.024u, 0.4477, 2.0241u, 0.6325)) * sin(2 * pi * {f0} * time)
 Rdrive rfsrc rfin 50
 Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50
@@ -42,7 +47,7 @@ save v(xdut.xpa.x1p) v(xdut.xpa.x1n) v(xdut.xpa.x2p) v(xdut.xpa.x2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
 save v(xdut.xdet.dm) v(xdut.xdet.dr)
 option interp
-tran 8p 1.93u 0.85u 8p
+tran 8p 2.046u 0.85u 8p
 
 * WAVEFORMS FOR THE POST
 let rfout = v(rfout)

@@ -1,8 +1,8 @@
-cavpa PA gate bias settling after the full code step
+cavpa gate bias settling after the full code step, up and down
 
 * The RF path and its bias are wired as in the top cell, with the code from
-* the bench. All five bits rise together at 50 ns with 100 ps edges, as the
-* kit buffers of the logic give them, from code 0 to code 31.
+* the bench. All five bits rise together at 50 ns and fall together at 150 ns
+* with 100 ps edges, as the kit buffers of the logic give them.
 
 .param f0=2.44g
 
@@ -11,11 +11,11 @@ Vpa vpa 0 {vdd}
 Vcore vddc 0 {vcore}
 
 * CODE
-Vb4 code4 0 PWL(0 0 50n 0 50.1n {vcore})
-Vb3 code3 0 PWL(0 0 50n 0 50.1n {vcore})
-Vb2 code2 0 PWL(0 0 50n 0 50.1n {vcore})
-Vb1 code1 0 PWL(0 0 50n 0 50.1n {vcore})
-Vb0 code0 0 PWL(0 0 50n 0 50.1n {vcore})
+Vb4 code4 0 PWL(0 0 50n 0 50.1n {vcore} 150n {vcore} 150.1n 0)
+Vb3 code3 0 PWL(0 0 50n 0 50.1n {vcore} 150n {vcore} 150.1n 0)
+Vb2 code2 0 PWL(0 0 50n 0 50.1n {vcore} 150n {vcore} 150.1n 0)
+Vb1 code1 0 PWL(0 0 50n 0 50.1n {vcore} 150n {vcore} 150.1n 0)
+Vb0 code0 0 PWL(0 0 50n 0 50.1n {vcore} 150n {vcore} 150.1n 0)
 
 * RF DRIVE AND REFERENCE
 Vdrive rfsrc 0 0
@@ -35,18 +35,31 @@ XDET rfout refin vb_det detm detr vddc 0 cavpa_det
 XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 
 .control
-save v(vg_pa)
-tran 10p 150n 0 20p
-meas tran v_start avg v(vg_pa) from=40n to=50n
-meas tran v_final avg v(vg_pa) from=140n to=150n
-let band = 0.01 * (v_final - v_start)
-let lower = v_final - band
-meas tran t_lower when v(vg_pa)=lower cross=last
-meas tran v_peak max v(vg_pa) from=50n to=150n
-let settle_ns = (t_lower - 50n) * 1e9
-let step_mv = (v_final - v_start) * 1e3
-let overshoot_pct = 100 * (v_peak - v_final) / (v_final - v_start)
-print step_mv settle_ns overshoot_pct
+save v(vg_pa) v(vg_drv)
+tran 10p 250n 0 20p
+let slowest = 0
+
+* Each settling time runs from the step to the last time that the node is more
+* than 1% of the step away from its final value.
+foreach node vg_pa vg_drv
+  meas tran v_low avg v($node) from=40n to=50n
+  meas tran v_high avg v($node) from=140n to=150n
+  meas tran v_end avg v($node) from=240n to=250n
+  let band = 0.01 * (v_high - v_low)
+  let off_up = abs(v($node) - v_high) gt band
+  let off_down = abs(v($node) - v_end) gt band
+  let window_up = (time gt 50n) * (time lt 150n)
+  let window_down = time gt 150n
+  let up_ns = (vecmax(off_up * window_up * time) - 50n) * 1e9
+  let down_ns = (vecmax(off_down * window_down * time) - 150n) * 1e9
+  let step_mv = (v_high - v_low) * 1e3
+  echo "{$node}_step_mv = $&step_mv"
+  echo "{$node}_settle_up_ns = $&up_ns"
+  echo "{$node}_settle_down_ns = $&down_ns"
+  let slowest = max(slowest, max(up_ns, down_ns))
+end
+let settle_ns = slowest
+print settle_ns
 .endc
 
 .end

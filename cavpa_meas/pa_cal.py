@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
+from .compression import compression, plateaus
 from .tone import clip, mean_product, phasor, rising_edges
 from .wrdata import read_wrdata
 
@@ -23,7 +24,7 @@ def dbm(watts):
 
 
 def measure(path, f0=2.44e9, rload=50.0, rsource=50.0, periods=40, startup_ns=100.0,
-            settle_ns=50.0, step_settle_ns=50.0):
+            settle_ns=50.0, step_settle_ns=50.0, sweep_periods=24, sweep_settle_ns=10.0):
     """Measure one pa_cal run. Returns (figures, notes)."""
     columns = read_wrdata(path)
     missing = [name for name in REQUIRED if name not in columns]
@@ -140,6 +141,22 @@ def measure(path, f0=2.44e9, rload=50.0, rsource=50.0, periods=40, startup_ns=10
         raise MeasurementError(
             f"the code changes after the calibration ({codes.min()} to {codes.max()})")
 
+    # DRIVE SWEEP
+    # Each drive level after the small-signal window is read over its last
+    # sweep_periods periods, once the level has held for sweep_settle_ns.
+    sweep_starts = gain_stop + period * np.arange(int((time[-1] - gain_stop) / period))
+    sweep_amplitudes = np.array([abs(phasor(time, columns["rfsrc"], f0, start, start + period))
+                                 for start in sweep_starts])
+    settle_periods = int(np.ceil(sweep_settle_ns * 1e-9 / period))
+    levels = []
+    if sweep_starts.size:
+        for first, stop in plateaus(sweep_amplitudes, length=settle_periods + sweep_periods):
+            start = sweep_starts[stop - sweep_periods]
+            stop_time = start + sweep_periods * period
+            source = abs(phasor(time, columns["rfsrc"], f0, start, stop_time))
+            load = abs(phasor(time, columns["rfout"], f0, start, stop_time))
+            levels.append((dbm(source**2 / (8 * rsource)), dbm(load**2 / (2 * rload))))
+
     figures = {
         "pout_uncal_dbm": float(dbm(pout_uncal)),
         "pout_dbm": float(dbm(pout)),
@@ -151,7 +168,20 @@ def measure(path, f0=2.44e9, rload=50.0, rsource=50.0, periods=40, startup_ns=10
         "h2_dbc": float(10 * np.log10(h2)),
         "code": int(codes[0]),
         "done_ns": float(done_rise * 1e9),
+        "expansion_db": float(dbm(pout) - dbm(pav) - gain),
     }
+    if len(levels) < 2:
+        notes.append("no drive sweep after the small-signal window, so psat_dbm and "
+                     "op1db_dbm are not measured")
+    else:
+        available, output = zip(*levels)
+        psat, op1db = compression(available, output, gain)
+        figures["psat_dbm"] = psat
+        figures["sweep_top_dbm"] = float(max(available))
+        if op1db is None:
+            notes.append("the drive sweep never compresses 1 dB, so op1db_dbm is not measured")
+        else:
+            figures["op1db_dbm"] = op1db
     return figures, notes
 
 
@@ -179,15 +209,20 @@ def main(argv=None):
                         help="from DONE rising to the calibrated window")
     parser.add_argument("--step-settle-ns", type=float, default=50.0,
                         help="from the drive step to the small-signal window")
+    parser.add_argument("--sweep-periods", type=int, default=24,
+                        help="carrier periods read at each level of the drive sweep")
+    parser.add_argument("--sweep-settle-ns", type=float, default=10.0,
+                        help="from a level change of the drive sweep to its window")
     args = parser.parse_args(argv)
-    if args.periods < 1:
-        parser.error("--periods must be at least 1")
+    if args.periods < 1 or args.sweep_periods < 1:
+        parser.error("--periods and --sweep-periods must be at least 1")
 
     try:
         figures, notes = measure(
             Path(args.dir) / args.file, f0=args.f0, rload=args.rload, periods=args.periods,
             startup_ns=args.startup_ns, settle_ns=args.settle_ns,
-            step_settle_ns=args.step_settle_ns)
+            step_settle_ns=args.step_settle_ns, sweep_periods=args.sweep_periods,
+            sweep_settle_ns=args.sweep_settle_ns)
     except MeasurementError as error:
         print(f"pa_cal: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and who worked concrete cases through it by hand.
 Each fault they showed is listed below with the fix that is now in the design
 and the test or run that covers it. A second review of the plan added R11 and
-R12. "Run" means that the covering run was made and its result is in the README
+R12. The review of the first circuit added R13 to R15, the review of the revised
+plan R16 to R20, and the review of the coupled cascode gates of the power stage
+R21 to R25. "Run" means that the covering run was made and its result is in the README
 (sign-off benches) or in ``doc/results.md`` (design benches). "To come" means that
 the covering test is not built or not yet run.
 
@@ -137,3 +139,102 @@ the covering test is not built or not yet run.
      - startup prints the settling of VG_PA, held to 20 us by a row of the
        project's own configuration (run: at most 0.70 us). pa_cal releases
        RSTN after VG_PA has settled at every corner (run).
+   * - R13
+     - With the drive swept to 0 dBm at the code that each loop chose, the
+       output of the first circuit stops at +9.3 dBm at ss_hot. Each drain swings
+       0.48 V and the sg13_lv drain sits at 0.09 V at the current peak.
+     - Blocks pout_cal, pae and op1db
+     - The power stage is sized on its load line at ss_hot. Schematic runs of the
+       stage alone showed that the sg13_hv cascode with its gate at VPA limits it,
+       and that a wider cascode only adds charge on its source node. Each cascode
+       gate now follows its own side's drive through a MIM, the sg13_lv device is
+       480 um, and the combiner presents about 150 ohm to each unit.
+     - psat_slow at ss_hot and ss_cold in ``signoff run``, from the drive sweep
+       that pa_cal makes after calibration (STATUS_R13).
+   * - R14
+     - At code 10000 the output spreads from +3.6 to +14.6 dBm over the corners,
+       the code moves it by only 2.3 to 3.8 dB, and the tanks peak below
+       2.44 GHz at the slow corners.
+     - Blocks pout_cal at three corners
+     - The code sets the driver's class-A current with a law of 1.5x for every
+       eight codes as well as the PA gate bias, the driver's bias comes from a
+       replica of its own device fed by the constant-gm reference, and the
+       interstage and balun are retuned for the new stages.
+     - codesweep at every corner in ``signoff run``, with its range, largest
+       step and monotonicity as rows of the project's configuration
+       (STATUS_R14).
+   * - R15
+     - At ff_cold and code 0 the first circuit expands by 9.7 dB and gives
+       19.2 dB of small-signal gain.
+     - Blocks gain_ss at ff_cold
+     - The driver carries most of the gain control, and the PA keeps a pedestal
+       of 12 LSB.
+     - gain_ss and the project rows gain_ss_margin and expansion at every corner
+       (STATUS_R15).
+   * - R16
+     - The swing budget of the revised plan could not give its Psat budget.
+     - Blocks op1db
+     - One load line. The coupled cascode gates move it to about 150 ohm per
+       unit.
+     - psat_slow (STATUS_R13).
+   * - R17
+     - The driver's 120 um sg13_hv cascode cannot pass the top-code peaks at
+       ss_hot.
+     - Blocks pout_cal at ss_hot
+     - The driver is 240 um of sg13_lv under 720 um of sg13_hv.
+     - codesweep at ss_hot rises to code 31 (STATUS_R17).
+   * - R18
+     - One shaped law in both replicas either leaves ff_cold near class C or
+       breaks the DC budget at ss_hot.
+     - Blocks gain_ss or pae
+     - The driver's replica takes the shaped law and the PA's replica a
+       pedestal of 12 LSB and a linear slope.
+     - gain_ss and pae at every corner (STATUS_R18).
+   * - R19
+     - A landing at +10.35 dBm with 4.9 dB of expansion leaves 21.45 dB of
+       small-signal gain.
+     - Costs margin
+     - Expansion at most 4.3 dB at the landing code.
+     - The project row expansion, from pa_cal at every corner (STATUS_R15).
+   * - R20
+     - A step down to the bottom code at ff_cold leaves 2.5% of the step at the
+       strobe.
+     - Minor
+     - The settle bench steps the code up and down, and the PA replica is 24
+       fingers.
+     - The project row bias_settle at every corner (STATUS_R20).
+   * - R21
+     - The coupled cascode gates make each PA gate a lossy load of 2.1 to
+       2.9 pF in parallel with 63 to 79 ohm per unit, not the 1.2 to 1.4 pF
+       that the changed plan assumed, so an interstage tuned to the plan
+       peaks near 1.76 GHz.
+     - Blocks pout_cal, gain_ss and op1db if tuned as written
+     - The interstage secondary is 1.2 nH differential and the balun was
+       retuned, both against the whole RF path at the four corners.
+     - codesweep and pa_cal at every corner (STATUS_R14).
+   * - R22
+     - The driver must now deliver 2.3 mW into the PA gates at the calibrated
+       output and 7.4 mW at Psat, so the DC budget of 85 mW can break at
+       ss_hot.
+     - Costs margin
+     - The driver is sized for the gates and the DC power is read at every
+       corner.
+     - pae at every corner and pdc_tt (STATUS_R18).
+   * - R23
+     - A one-finger PA replica settles in 185 ns down and 125 ns up against the
+       four 480 um gates.
+     - Costs margin
+     - A 24-finger replica at 24 times the current.
+     - bias_settle (STATUS_R20).
+   * - R24
+     - Psat minus 2 dB does not give P1dB: at ss_hot P1dB comes 4.8 dB below
+       Psat at the change's own bias.
+     - Blocks op1db at the slow corners
+     - P1dB is read directly from the drive sweep after calibration.
+     - pa_cal prints op1db_dbm at every corner (STATUS_R24). The model's op1db
+       row is to come.
+   * - R25
+     - Wiring next to the drain straps adds 0.16 pF per side to the gate load.
+     - Minor
+     - The cascode-gate nets are kept away from the drain straps in the layout.
+     - The extracted cavpa_pa in the whole circuit (STATUS_R25).

@@ -9,20 +9,20 @@ XMT0 S NBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=4     ; 24 uA tail
 * The preamp carries the offset budget and holds the latch's kickback off the
 * detector filters. XCN1 and XCN2 cancel the input pair's gate-drain overlap,
 * which the gain would otherwise multiply into the filter capacitance.
-XA1 AN INP S VSS sg13_lv_nmos w=80u l=1u ng=20       ; 80 um2 for 0.6 mV sigma across the pair
-XA2 AP INN S VSS sg13_lv_nmos w=80u l=1u ng=20
-XRD1 VDDC AN VSS rppd w=0.5u l=70u b=0               ; 36 kohm, gain 5 to 9 over the corners
-XRD2 VDDC AP VSS rppd w=0.5u l=70u b=0
-XCN1 INP AP cap_cmim w=4u l=4u                       ; 25 fF
-XCN2 INN AN cap_cmim w=4u l=4u
+XA1 AN INP S VSS sg13_lv_nmos w=96u l=1u ng=24       ; 96 um2 for 0.56 mV sigma across the pair at 16% more input capacitance
+XA2 AP INN S VSS sg13_lv_nmos w=96u l=1u ng=24
+XRD1 VDDC AN VSS rppd w=1u l=140u b=0                ; 36 kohm for a gain of 5 to 9, wide to halve the pair's mismatch
+XRD2 VDDC AP VSS rppd w=1u l=140u b=0
+XCN1 INP AP cap_cmim w=4.4u l=4.4u                   ; 30 fF, scaled with the pair's width and overlap
+XCN2 INN AN cap_cmim w=4.4u l=4.4u
 
 * STRONGARM LATCH
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM1 P1 AP TAIL VSS sg13_lv_nmos w=8u l=1u ng=2
+XM1 P1 AP TAIL VSS sg13_lv_nmos w=8u l=1u ng=2        ; larger pairs load the preamp and raise their offset share
 XM2 P2 AN TAIL VSS sg13_lv_nmos w=8u l=1u ng=2
-XM3 OM OP P1 VSS sg13_lv_nmos w=16u l=2u ng=4        ; 64 um2, the largest mismatch after the preamp pair
+XM3 OM OP P1 VSS sg13_lv_nmos w=16u l=2u ng=4        ; 32 um2, 0.1 mV sigma at the input behind the preamp
 XM4 OP OM P2 VSS sg13_lv_nmos w=16u l=2u ng=4
-XM5 OM OP VDDC VDDC sg13_lv_pmos w=8u l=1u ng=2
+XM5 OM OP VDDC VDDC sg13_lv_pmos w=8u l=1u ng=2      ; 32 um2 would cost 15 uA of switching current for 0.15 mV
 XM6 OP OM VDDC VDDC sg13_lv_pmos w=8u l=1u ng=2
 XMR1 OM CLK VDDC VDDC sg13_lv_pmos w=1u l=0.13u
 XMR2 OP CLK VDDC VDDC sg13_lv_pmos w=1u l=0.13u

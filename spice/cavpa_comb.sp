@@ -1,19 +1,19 @@
 .subckt cavpa_comb D1P D1N D2P D2N RFOUT VPA VSS
 
 * PRIMARY 1
-L1A D1P N1A 0.667n                    ; 2.0 nH differential, 95 ohm per unit after tuning
-R1A N1A VPA 1.28                      ; Q = 12 of the differential winding
-L1B VPA N1B 0.667n
-R1B N1B D1N 1.28
+L1A D1P N1A 0.9n                      ; 2.7 nH differential, about 150 ohm per unit after tuning
+R1A N1A VPA 1.73                      ; Q = 12 of the differential winding
+L1B VPA N1B 0.9n
+R1B N1B D1N 1.73
 
 * PRIMARY 2
-L2A D2P N2A 0.667n
-R2A N2A VPA 1.28
-L2B VPA N2B 0.667n
-R2B N2B D2N 1.28
+L2A D2P N2A 0.9n
+R2A N2A VPA 1.73
+L2B VPA N2B 0.9n
+R2B N2B D2N 1.73
 
 * SECONDARY
-LS RFOUT NS 1.65n                     ; turns about 1:1 for 95 ohm per unit from 50 ohm
+LS RFOUT NS 1.65n                     ; turns about 1.3:1 for 150 ohm per unit from 50 ohm
 RS NS VSS 2.11
 
 * COUPLING
@@ -32,8 +32,8 @@ K2AS L2A LS 0.65
 K2BS L2B LS 0.65
 
 * TUNING
-XC1 D1P D1N cap_cmim w=23u l=23u      ; 0.79 pF, resonates the primary with the cascode drains
-XC2 D2P D2N cap_cmim w=23u l=23u
+XC1 D1P D1N cap_cmim w=18u l=18u      ; 0.49 pF, resonates the primary with the cascode drains
+XC2 D2P D2N cap_cmim w=18u l=18u
 XCS RFOUT VSS cap_cmim w=28u l=28u    ; 1.18 pF, sets the real part seen by the units
 
 .ends cavpa_comb

@@ -87,11 +87,4 @@ XRFR DR DETR VSS rppd w=1u l=58u b=0
 XCFM DETM VSS cap_cmim w=8u l=8u                        ; 97 fF
 XCFR DETR VSS cap_cmim w=8u l=8u
 
-* WIRE LOADS
-XCW1 RFOUT VSS cparasitic c=20f                         ; 200 um from the combiner output
-XCW2 REFIN VSS cparasitic c=20f                         ; 200 um from the REFIN pad
-XCW3 VB_DET VSS cparasitic c=20f                        ; 200 um from the bias block
-XCW4 DETM VSS cparasitic c=10f                          ; 100 um to the comparator
-XCW5 DETR VSS cparasitic c=10f
-
 .ends cavpa_det

@@ -53,6 +53,15 @@ class Run:
                       + 0.05 * np.cos(3 * phase + 0.2))
         self.rfsrc = (0.1 * (1 - stepped) + 0.01 * stepped) * np.cos(phase + 0.3)
 
+        # DRIVE SWEEP
+        # Optional levels of (source, output) amplitude, each held for sweep_ns
+        # from sweep_at on, with edges of 0.1 ns.
+        for index, (source, output) in enumerate(timeline.get("sweep", ())):
+            level = ramp(timeline["sweep_at"] + index * timeline["sweep_ns"], 0.1)
+            self.rfsrc = self.rfsrc * (1 - level) + level * source * np.cos(phase + 0.3)
+            self.rfout = self.rfout * (1 - level) + level * (
+                0.02 + output * np.cos(phase + 0.7) + 0.05 * np.cos(3 * phase + 0.2))
+
         # SUPPLIES
         # Calibrated: 1.5 V x 40 mA plus the ripple term 0.01 x 0.02 / 2, and 1.2 V x 2 mA,
         # so 62.5 mW in all.

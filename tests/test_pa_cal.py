@@ -22,6 +22,7 @@ KNOWN = {
     "vds_lv_peak_v": (1.1, 0.005),
     "vds_hv_peak_v": (2.5, 0.005),
     "h2_dbc": (-40.0, 0.15),
+    "expansion_db": (26.02 - 32.04, 0.05),                          # compresses 6 dB
 }
 
 

@@ -1,0 +1,59 @@
+Power-stage core output power at a fixed gate drive
+
+.param fc=2.44g
+.param drive=1.0          $ open-circuit amplitude on each side
+.param lload=5.5n
+
+* SUPPLY
+VPA VPA 0 {vdd}
+
+* GATE BIAS
+* One finger of the PA device as a diode at 25 uA, in the middle of the bias
+* block's range for one finger.
+IBIAS VPA VG 25u
+XMR VG VG 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+EBP BP 0 VG 0 1
+EBN BN 0 VG 0 1
+
+* GATE DRIVE
+VSP SP BP dc 0 sin(0 {drive} {fc})
+VSN SN BN dc 0 sin(0 {drive} {fc} 0 0 180)
+RSP SP GP 10
+RSN SN GN 10
+
+* CASCODE BIAS
+XRC VPA VCAS 0 rppd w=2u l=3.6u b=0
+XCC VCAS 0 cap_cmim w=58u l=58u
+
+* LOADS
+* Each unit drives its own centre-tapped pair and a 150 ohm rppd across its
+* drains. The sense sources give the resistor current for the power.
+L1P D1P VPA {lload}
+L1N D1N VPA {lload}
+VS1 D1P R1 dc 0
+XRL1 R1 D1N 0 rppd w=14u l=8u b=0
+L2P D2P VPA {lload}
+L2N D2N VPA {lload}
+VS2 D2P R2 dc 0
+XRL2 R2 D2N 0 rppd w=14u l=8u b=0
+
+* DEVICE UNDER TEST
+XPA GP GN D1P D1N D2P D2N VCAS 0 cavpa_pa
+
+.control
+save v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
+let fc = 2.44e9
+let tstep = 1/(40*fc)
+tran $&tstep 6n 0 $&tstep
+linearize v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
+
+* OUTPUT POWER
+* Mean of v times i over the last 4 carrier periods. The cascode gates are
+* still settling there, which reads about 0.1 dB under the final value.
+let i1 = length(time)-1
+let i0 = i1-159
+let power = (v(d1p)-v(d1n))*i(vs1)+(v(d2p)-v(d2n))*i(vs2)
+let pout_dbm = 10*log10(mean(power[i0,i1])/1e-3)
+print pout_dbm
+.endc
+.end

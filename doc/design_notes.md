@@ -34,6 +34,63 @@ prints (settling, detector pair, comparator) are in `doc/results.md` with their 
 - **VG_PA settled in 33 ns after the full code step.** The 1.35 pF centre-tap capacitor
   was larger than the centre tap needs. At 0.6 pF the full step settles to 1% in 21.5 ns.
 
+## Power stage and gain control at the corners
+
+The figures in this section come from scratch decks of the power stage alone or
+of the RF path with bench-fed replica currents, which are not kept, unless a make
+target is named.
+
+- **The sg13_hv cascode held the stage at +10.5 dBm at ss_hot.** With its gate at
+  VPA (1.4 V) and its source near 0.1 V at the current peak, the 960 um cascode
+  passes about 28 mA. In class AB the sg13_lv device turns off for part of the
+  cycle, the cascode's source node (2 to 3 pF) charges up to about 1 V, and most
+  of the sg13_lv current at 2.44 GHz goes into charging it again, so the
+  cascode's current lags the gate by about 60 degrees. Widening the cascode to
+  1920 or 2880 um made the output lower, not higher. Fix: each cascode gate now
+  follows its own side's drive through a 1.55 pF MIM and takes its DC level from
+  VCAS through 2.2 kohm. With bench-driven gates and ideal loads the two units
+  then reach +16 dBm at the drains at ss_hot, against +14 dBm for the plain
+  cascode with the same 480 um sg13_lv device.
+- **The coupled cascode gates load the driver heavily.** Each PA gate became about
+  2 to 3 pF in parallel with 60 to 80 ohm per unit, so the 6 nH secondary of the
+  interstage peaked near 1.8 GHz and the whole path lost about 8 dB of
+  small-signal gain. Fix: a 1.2 nH secondary, a 240 um driver under a 720 um
+  cascode, and a retuned balun.
+- **The wider driver detuned the balun.** The input match and the gate swing at
+  2.44 GHz fell by 6 dB, because the 240 um driver doubled the gate capacitance
+  on the balun's secondary. Fix: 0.7 nH primary with 0.6 pF at RFIN and no
+  tuning MIM on the secondary.
+- **The driver's law stepped back at every segment edge.** The segment current
+  came from single devices of scaled width (2.25, 4.5 and 5.62 um at 1 um
+  length), whose ratios missed 1.5 by enough that VG_DRV fell from code 7 to 8
+  and from 23 to 24. Fix: every branch is built from the same 1u/1u finger.
+- **The amplifier was potentially unstable at the upper codes.** With the new
+  stages, |S22| reached 2.3 near 2.2 GHz at code 31 at tt and Rollett K fell to
+  -2. Grounding the PA gates at RF removed it, so the loop runs from each drain
+  back to its own gate through the sg13_hv overlap and the coupled cascode gate,
+  with the interstage's inductance. A smaller coupling MIM, a MIM from the
+  cascode gate to ground and resistive damping alone each left K below zero.
+  Fix: a 0.3 pF MIM from each drain to the opposite gate, 0.45 kohm across the
+  PA gates and 1.7 kohm across the driver's primary. K is then at least 1.3 at
+  the four corners and every code of the sparam bench. At fast devices with
+  slow passives it falls to 0.3 at code 31.
+- **VG_PA settled in 41 to 53 ns after the full code step.** A 12-finger replica took
+  41 ns at ff_cold, and 24 fingers still took 46 ns at ss_hot and 53 ns at ss_cold
+  against the extracted core. Probing the bias showed two causes. The 0.5 kohm
+  between the replica and VG_PA, into about 15 pF of gates and coupling MIMs, gave
+  a 7.5 ns time constant. The DAC bits were dumped to ground, so each source's
+  drain swung 0.5 V on a code change and kicked PB by 2 mV, which the reference
+  took about 100 ns to recover. Fix: a 36-finger replica, 0.15 kohm, and the
+  bits that are off dumped into a dummy replica. The full step now settles to 1%
+  in 14 to 30 ns over the four corners (``make settle``).
+- **The loop judged trial codes on an output that was still rising.** In pa_cal at
+  ss_cold the output at the reset code rose from -10 to -1 dBm between 970 and
+  1170 ns, and the loop ended on code 28 at +12.3 dBm. The DAC's pmos sources at
+  4u/1u put 2.7 pF on PB, and the reference then took 1.3 us to start at
+  ss_cold. Fix: 2u/0.5u fingers, a quarter of the gate area, and the start-up
+  bench's figure at ss_cold fell to 0.65 us, inside the 995 ns at which pa_cal
+  releases RSTN.
+
 ## Detectors, comparator and reference
 
 - **The reference current moved 5% per 100 mV of VDDC.** The drain of the
@@ -49,11 +106,19 @@ prints (settling, detector pair, comparator) are in `doc/results.md` with their 
 - **OUT glitched low at every strobe.** Both latch outputs pass mid-rail together. Each
   inverter's pmos now takes its source from the opposite latch output.
 - **The StrongARM alone had 3 mV of offset (one sigma) and kicked 0.5 pF onto the
-  detector filters.** A static resistor-loaded preamp (80 um2 input pair, gain 5 to 9,
-  about 27 uA) with neutralising capacitors now sits ahead of the latch. It isolates
-  the filters and brings the offset to about 1.2 mV (one sigma, 20 fixed-seed samples
-  at tt). That is 3.5 mV at three sigma against the 3 mV budget, which stays open for
-  the mismatch work.
+  detector filters.** A static resistor-loaded preamp with neutralising capacitors
+  now sits ahead of the latch. It isolates the filters and brings the offset down.
+- **The comparator's offset stood at the edge of its 3 mV (three sigma) budget.**
+  The offset bench gave mean plus and minus three sigma of -2.87 and +2.40 mV over
+  20 fixed-seed samples at tt. A larger StrongARM input pair raised its share of
+  the offset, because its gate load slows the preamp outputs' recovery, and a
+  larger pmos cross pair cost 15 uA of switching current. More preamp gain pushes
+  the input pair into triode. Fix: a 96 um2 preamp pair and loads of four times
+  the area at the same 36 kohm, which gives -2.48 and +2.06 mV over the same
+  samples (recorded in ``runs/cmp_offset.tt.samples20.txt``) at 16% more input
+  capacitance.
+- **The kit's rppd mismatch terms shift every resistor by about +1 sigma.** The
+  shift is common to both sides of the preamp, so the offset does not move.
 
 ## Benches
 
