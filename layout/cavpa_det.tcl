@@ -6,22 +6,7 @@ load cavpa_det -silent
 units microns
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc place {device name cx cy args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    move to [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}]
-    select clear
-    return [list $width $height]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Square via of the given size centred at (x, y), with its pads.
 proc via {type x y size {pad 0}} {
@@ -54,13 +39,6 @@ proc stack4to6 {x y} {
     rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
 }
 
-proc pin {name layer x y} {
-    box $x $y $x $y
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # TAP ARRAY
 # Four rows of 3.65 um units at one pitch: main, replica, replica, main
