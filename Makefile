@@ -51,7 +51,7 @@ $(DESIGN_BENCHES): logic
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI. make -j4 crossings runs four at a time.
 CROSSING_CORNERS := ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs
-CROSSING_BENCHES := drivesweep startup settle det cmp_offset cal
+CROSSING_BENCHES := sparam drivesweep startup settle det cmp_offset cal
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),runs/crossings/$(bench).$(corner).txt))
 
 crossings: $(CROSSING_RUNS)

@@ -18,10 +18,11 @@ Vb1 code1 0 {vcore * (floor(code / 2) - 2 * floor(code / 4))}
 Vb0 code0 0 {vcore * (code - 2 * floor(code / 2))}
 
 * RF DRIVE AND REFERENCE
-* Nine drive levels of 40 ns each, -40 to -10 dBm available
+* Nine drive levels of 40 ns each, -40 to -10 dBm available. pwl() carries its
+* last slope on past its last point, so the list ends on a flat segment.
 Bdrive rfsrc 0 V=pwl(time, 0, 6.325m, 40n, 6.325m, 40.1n, 20.0m, 80n, 20.0m, 80.1n, 35.57m, 120n, 35.57m,
 + 120.1n, 63.25m, 160n, 63.25m, 160.1n, 79.62m, 200n, 79.62m, 200.1n, 100.2m, 240n, 100.2m,
-+ 240.1n, 126.2m, 280n, 126.2m, 280.1n, 158.9m, 320n, 158.9m, 320.1n, 200.0m) * sin(2 * pi * {f0} * time)
++ 240.1n, 126.2m, 280n, 126.2m, 280.1n, 158.9m, 320n, 158.9m, 320.1n, 200.0m, 400n, 200.0m) * sin(2 * pi * {f0} * time)
 Rdrive rfsrc rfin 50
 Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50

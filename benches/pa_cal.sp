@@ -16,11 +16,12 @@ Rcore vcore_source vddc 0.1
 
 * RF DRIVE AND REFERENCE
 * After the small-signal window the drive climbs from -30 to 0 dBm available in
-* eight levels of 22 ns, for Psat and P1dB at the calibrated code.
+* eight levels of 22 ns, for Psat and P1dB at the calibrated code. pwl() carries
+* its last slope on past its last point, so the list ends on a flat segment.
 Bdrive rfsrc 0 V=(time < {tstep} ? {drive} : pwl(time, 0, {small}, 1.87u, {small}, 1.8701u, 0.0200,
 + 1.892u, 0.0200, 1.8921u, 0.0632, 1.914u, 0.0632, 1.9141u, 0.1002, 1.936u, 0.1002, 1.9361u, 0.1589,
 + 1.958u, 0.1589, 1.9581u, 0.2245, 1.98u, 0.2245, 1.9801u, 0.3170, 2.002u, 0.3170, 2.0021u, 0.4477,
-+ 2.024u, 0.4477, 2.0241u, 0.6325)) * sin(2 * pi * {f0} * time)
++ 2.024u, 0.4477, 2.0241u, 0.6325, 3u, 0.6325)) * sin(2 * pi * {f0} * time)
 Rdrive rfsrc rfin 50
 Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50

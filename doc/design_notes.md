@@ -125,6 +125,13 @@ target is named.
 - **A `>` in a `let` expression became an output redirect.** ngspice read
   `let drive = ... (level > 0)` as "write to a file named 0". The benches use `gt`
   and `lt` in `let`.
+- **The drive sweeps ended on a ramp to tens of volts.** A B-source's `pwl()`
+  carries its last segment's slope on past the last point, and both sweeps ended
+  on a 0.1 ns edge. pa_cal's top level climbed to 40 V of drive, so its Psat was
+  read one level lower (-3 dBm), and the drive sweep's last level at -10 dBm was
+  overdriven, which inflated the expansion that it printed. Both lists now end
+  on a flat segment, and a row of the project's configuration checks that the
+  top level of pa_cal's sweep is within 0.5 dB of 0 dBm.
 - **A second transient after `alter` stopped with "timestep too small".** Repeated
   transients from a fresh operating point failed at the start on the core supply
   branch. The code and drive sweeps are now one transient each, with the code counted
