@@ -27,11 +27,9 @@ the covering test is not built or not yet run.
      - Blocks gain_ss
      - Calibrate at -16 dBm available (27 dB of large-signal gain) and hold the
        expansion below 1.5 dB at every code with a DAC pedestal of 10 LSB.
-     - gain_ss at every corner in ``signoff run`` (run: 24.6 dB at tt, missed
-       at ss_cold and ff_cold where the loop ends on an end code). Drive sweep
-       at the calibrated code, ``make drivesweep AT=code=21`` (run at tt: 3.0 dB
-       of expansion against the 1.5 dB budget, listed as pending; ff_cold at
-       the bottom code to come).
+     - gain_ss at every corner in ``signoff run`` (run: 24.0 to 29.3 dB). The
+       1.5 dB expansion budget was replaced by the 4.3 dB of R19, held by the
+       project row expansion (run: at most 3.0 dB at ss_cold).
    * - R2
      - A SAR that clears a bit when the output is high ends on the last code
        below balance, so the output lies up to one step under the target.
@@ -40,8 +38,9 @@ the covering test is not built or not yet run.
        and every step must stay at or below 0.3 dB.
      - Logic testbench with the balance placed mid-step at every code,
        ``make -C rtl test`` (run, 138 checks pass). pout_cal at every corner
-       (run: steps of at most 0.30 dB at tt, ss_hot and ff_cold in the code
-       sweep).
+       (run: 10.77 to 11.14 dBm). The steps reach 1.0 to 1.2 dB at the bottom
+       of each corner's range, and 0.2 to 0.8 dB at the landing codes, so the
+       project row code_step_max is missed and listed.
    * - R3
      - A linear DAC from a fixed current gives 0.7 to 1.4 dB steps at the
        bottom codes where ff_cold lands, and a range short of the 9.6 dB that
@@ -49,9 +48,8 @@ the covering test is not built or not yet run.
      - Blocks pout_cal and model_agreement
      - The driver and the DAC are biased from a constant-gm reference, the DAC
        sits on a 10 LSB pedestal, and the model takes gain against code.
-     - startup at every corner (run, at most 0.70 us). Code sweep, ``make
-       codesweep`` (run at tt, ss_hot and ff_cold: 2.3 to 3.8 dB of range, see
-       R11). model_agreement (to come).
+     - startup at every corner (run, at most 0.65 us). codesweep at every
+       corner in ``signoff run`` (run, see R14). model_agreement (to come).
    * - R4
      - One 5 ns pole leaves 7 to 9 mV of carrier on each detector output, and
        since 2.44 GHz / 20 MHz is exactly 122 the strobe sees the same 19 mV
@@ -59,7 +57,7 @@ the covering test is not built or not yet run.
      - Costs the calibration budget
      - A pole of at least 1 ns at each detector drain ahead of the 5 ns
        filter, and a budget of 0.5 mV of carrier at the comparator inputs.
-     - Detector-pair bench, ``make detpair`` (run: 0.16 to 0.40 mV of carrier
+     - Detector-pair bench, ``make detpair`` (run: 0.15 to 0.37 mV of carrier
        difference at tt, ss_hot and ff_cold). pout_cal (run).
    * - R5
      - The tap ratio holds each detector gate's own capacitance, so the MIM
@@ -69,24 +67,24 @@ the covering test is not built or not yet run.
      - Equal total capacitance on both gates so that only the unit count of the
        series capacitors sets the ratio, and at most 0.15 pF on REFIN.
      - Detector-pair bench at tt, ss_hot and ff_cold (run: balance within
-       0.033 dB of 1.148 V, 88 fF on REFIN).
+       0.023 dB of 1.148 V, at most 70 fF on REFIN). The drawn pair's own
+       configuration holds its balance within 0.1 dB (run: +0.05 dB).
    * - R6
      - A resistor feeding the PA gates behind a coupling capacitor loads the
        driver tank, so 5 ns of settling costs about 4 dB of driver gain.
      - Costs margin
      - The driver is loaded by an interstage transformer whose secondary
        centre tap carries VG_PA with no series resistor.
-     - Code-step transient on the bias and interstage, ``make settle`` (run at
-       tt: 1% of the full step in 21.5 ns). pa_cal (run).
+     - Code-step transient on the bias and interstage, the project row
+       bias_settle (run: 14 to 30 ns over the four corners). pa_cal (run).
    * - R7
      - The power-stage DC budget of 45 mW sat below the 51 mW that ideal class B
        needs for +11 dBm behind 1.3 dB of combiner loss.
      - Costs margin
      - The stage is budgeted at 62 mW and the total at 72 mW. The stretch PAE
        of 20% at typical is expected to stay unmet.
-     - pae, pdc_tt and pae_tt in ``signoff run`` (run: 18.6% and 69.6 mW at
-       tt, so pae_tt is missed as expected; pae is missed at ss_hot and
-       ss_cold, where the output stays far under the target).
+     - pae, pdc_tt and pae_tt in ``signoff run`` (run: pae 14.9 to 17.6%,
+       77.5 mW at tt, so pae_tt is missed at 16.3% as expected).
    * - R8
      - RSTN released exactly on a clock edge lets the phase flop and the bit
        pointer leave reset a cycle apart.
@@ -104,8 +102,8 @@ the covering test is not built or not yet run.
      - signoff runs on all 8 cores, each bench has a CPU budget, and the model
        takes compression from one ramped transient at no more than 5 codes.
      - CI time and each bench's CPU time in the README (run for the benches
-       that exist: pa_cal takes 10 CPU-minutes against its 6; the model and
-       agree benches to come).
+       that exist: pa_cal takes about 20 CPU-minutes against its 6; the model
+       and agree benches to come).
    * - R10
      - With k = 0.75 from each primary to the secondary, the combiner's
        coupling matrix is positive semi-definite only if the primaries couple
@@ -114,21 +112,17 @@ the covering test is not built or not yet run.
      - The primaries couple with k = 0.5.
      - Unit test of every transformer's inductance matrix, ``pytest`` (run:
        the combiner's least eigenvalue is 0.21 nH). sparam (run: K at least
-       24 at every corner).
+       1.93 at every corner).
    * - R11
      - The bias range must cover 6 dB of corner spread plus 2 dB at each end
        with steps of at most 0.3 dB. A 31-code linear DAC on a 10 LSB pedestal
        gives about 6 dB in gm, and a steeper law makes the first step too large
        for the model to agree.
      - Blocks pout_cal at the corners
-     - Open. The code moves the output by 2.3 to 3.8 dB, because the PA runs
-       near compression at the calibration drive, while the output before
-       calibration spreads over 10.7 dB across the corners. Steering the
-       driver bias with the code is a change of architecture and waits for
-       its own review.
-     - Code sweep, ``make codesweep`` (run at tt, ss_hot and ff_cold).
-       pout_cal at every corner (run, missed at three corners and listed as
-       pending).
+     - The code now sets the driver's current as well (R14), which moves the
+       output by 13.7 to 23.4 dB over the codes.
+     - codesweep at every corner in ``signoff run`` (run). pout_cal at every
+       corner (run: met).
    * - R12
      - RSTN released before the reference has started leaves the output far
        below balance, so every bit is kept and code 31 is held, about 2 dB high,
@@ -137,7 +131,7 @@ the covering test is not built or not yet run.
      - RSTN must stay low for 20 us after VPA and VDDC are valid with both tones
        present. The start-up bench also times VG_PA.
      - startup prints the settling of VG_PA, held to 20 us by a row of the
-       project's own configuration (run: at most 0.70 us). pa_cal releases
+       project's own configuration (run: at most 0.65 us). pa_cal releases
        RSTN after VG_PA has settled at every corner (run).
    * - R13
      - With the drive swept to 0 dBm at the code that each loop chose, the
@@ -150,7 +144,7 @@ the covering test is not built or not yet run.
        gate now follows its own side's drive through a MIM, the sg13_lv device is
        480 um, and the combiner presents about 150 ohm to each unit.
      - psat_slow at ss_hot and ss_cold in ``signoff run``, from the drive sweep
-       that pa_cal makes after calibration (STATUS_R13).
+       that pa_cal makes after calibration (run: 14.86 dBm at ss_cold; missed at ss_hot, 13.32 dBm, and listed as pending).
    * - R14
      - At code 10000 the output spreads from +3.6 to +14.6 dBm over the corners,
        the code moves it by only 2.3 to 3.8 dB, and the tanks peak below
@@ -162,7 +156,7 @@ the covering test is not built or not yet run.
        interstage and balun are retuned for the new stages.
      - codesweep at every corner in ``signoff run``, with its range, largest
        step and monotonicity as rows of the project's configuration
-       (STATUS_R14).
+       (run: the loops land on codes 9 to 28, code 0 gives -11.2 to +3.2 dBm and code 31 +11.5 to +17.0 dBm; the top misses 13.2 dBm at ss_hot and ss_cold and the steps reach 1.0 to 1.2 dB, both listed as pending).
    * - R15
      - At ff_cold and code 0 the first circuit expands by 9.7 dB and gives
        19.2 dB of small-signal gain.
@@ -170,39 +164,39 @@ the covering test is not built or not yet run.
      - The driver carries most of the gain control, and the PA keeps a pedestal
        of 12 LSB.
      - gain_ss and the project rows gain_ss_margin and expansion at every corner
-       (STATUS_R15).
+       (run: gain_ss 24.0 to 29.3 dB, expansion -2.2 to +3.0 dB).
    * - R16
      - The swing budget of the revised plan could not give its Psat budget.
      - Blocks op1db
      - One load line. The coupled cascode gates move it to about 150 ohm per
        unit.
-     - psat_slow (STATUS_R13).
+     - psat_slow (run: 14.86 dBm at ss_cold; missed at ss_hot, 13.32 dBm, and listed as pending).
    * - R17
      - The driver's 120 um sg13_hv cascode cannot pass the top-code peaks at
        ss_hot.
      - Blocks pout_cal at ss_hot
      - The driver is 240 um of sg13_lv under 720 um of sg13_hv.
-     - codesweep at ss_hot rises to code 31 (STATUS_R17).
+     - codesweep at ss_hot rises to code 31 (run: the output rises to +11.54 dBm at code 31, and in pa_cal at ss_hot, calibrated on code 28, the driver's sg13_lv drain stays at 0.17 V or above).
    * - R18
      - One shaped law in both replicas either leaves ff_cold near class C or
        breaks the DC budget at ss_hot.
      - Blocks gain_ss or pae
      - The driver's replica takes the shaped law and the PA's replica a
        pedestal of 12 LSB and a linear slope.
-     - gain_ss and pae at every corner (STATUS_R18).
+     - gain_ss and pae at every corner (run: gain_ss at least 24.0 dB, pae 14.9 to 17.6%, at most 86.7 mW at the calibrated output at ss_hot).
    * - R19
      - A landing at +10.35 dBm with 4.9 dB of expansion leaves 21.45 dB of
        small-signal gain.
      - Costs margin
      - Expansion at most 4.3 dB at the landing code.
-     - The project row expansion, from pa_cal at every corner (STATUS_R15).
+     - The project row expansion, from pa_cal at every corner (run: gain_ss 24.0 to 29.3 dB, expansion -2.2 to +3.0 dB).
    * - R20
      - A step down to the bottom code at ff_cold leaves 2.5% of the step at the
        strobe.
      - Minor
      - The settle bench steps the code up and down, and the PA replica is 24
        fingers.
-     - The project row bias_settle at every corner (STATUS_R20).
+     - The project row bias_settle at every corner (run: 14 to 30 ns; the planted fault bias_replica_resistor is caught by this row).
    * - R21
      - The coupled cascode gates make each PA gate a lossy load of 2.1 to
        2.9 pF in parallel with 63 to 79 ohm per unit, not the 1.2 to 1.4 pF
@@ -211,7 +205,7 @@ the covering test is not built or not yet run.
      - Blocks pout_cal, gain_ss and op1db if tuned as written
      - The interstage secondary is 1.2 nH differential and the balun was
        retuned, both against the whole RF path at the four corners.
-     - codesweep and pa_cal at every corner (STATUS_R14).
+     - codesweep and pa_cal at every corner (run: the loops land on codes 9 to 28, code 0 gives -11.2 to +3.2 dBm and code 31 +11.5 to +17.0 dBm; the top misses 13.2 dBm at ss_hot and ss_cold and the steps reach 1.0 to 1.2 dB, both listed as pending).
    * - R22
      - The driver must now deliver 2.3 mW into the PA gates at the calibrated
        output and 7.4 mW at Psat, so the DC budget of 85 mW can break at
@@ -219,22 +213,22 @@ the covering test is not built or not yet run.
      - Costs margin
      - The driver is sized for the gates and the DC power is read at every
        corner.
-     - pae at every corner and pdc_tt (STATUS_R18).
+     - pae at every corner and pdc_tt (run: gain_ss at least 24.0 dB, pae 14.9 to 17.6%, at most 86.7 mW at the calibrated output at ss_hot).
    * - R23
      - A one-finger PA replica settles in 185 ns down and 125 ns up against the
        four 480 um gates.
      - Costs margin
      - A 24-finger replica at 24 times the current.
-     - bias_settle (STATUS_R20).
+     - bias_settle (run: 14 to 30 ns; the planted fault bias_replica_resistor is caught by this row).
    * - R24
      - Psat minus 2 dB does not give P1dB: at ss_hot P1dB comes 4.8 dB below
        Psat at the change's own bias.
      - Blocks op1db at the slow corners
      - P1dB is read directly from the drive sweep after calibration.
-     - pa_cal prints op1db_dbm at every corner (STATUS_R24). The model's op1db
+     - pa_cal prints op1db_dbm at every corner (run: 9.4 dBm at ss_hot, where the loop lands in compression, and 14.2 to 17.1 dBm at the other corners). The model's op1db
        row is to come.
    * - R25
      - Wiring next to the drain straps adds 0.16 pF per side to the gate load.
      - Minor
      - The cascode-gate nets are kept away from the drain straps in the layout.
-     - The extracted cavpa_pa in the whole circuit (STATUS_R25).
+     - The extracted cavpa_pa in the whole circuit (run: Rollett K at least 1.93 at the four corners with the extracted core).

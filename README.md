@@ -2,11 +2,15 @@
 
 cavpa is a 2.44 GHz transmit power amplifier IP for a wireless microcontroller on IHP
 SG13G2. It delivers +11 dBm into 50 ohm and holds it within 1 dB by calibrating its
-class-AB bias once at start-up. Two differential cascode units (sg13_lv common-source
-devices under sg13_hv cascodes) share one parallel-combining output transformer, which
-adds their currents and presents about 95 ohm differential to each unit. A square-law
-detector on the output is compared with a matched replica driven by a reference tone,
-and a 20 MHz successive-approximation loop sets the 5-bit bias code.
+bias once at start-up. Two differential cascode units (sg13_lv common-source devices
+under sg13_hv cascodes) share one parallel-combining output transformer, which adds
+their currents and presents about 150 ohm differential to each unit. Each cascode gate
+follows its own side's drive through a MIM, so the cascode can pass the peak current
+at the slow corner with its DC gate at VPA. A square-law detector on the output is
+compared with a matched replica driven by a reference tone, and a 20 MHz
+successive-approximation loop sets the 5-bit code. The code sets the driver's class-A
+current (1.5x for every eight codes) and the power stage's gate bias (a pedestal and a
+linear slope).
 
 ```
  RFIN --[balun]-- INP/INN --[drv]-- GP/GN --+--[pa unit 1]-- D1P/D1N --+
@@ -14,87 +18,150 @@ and a 20 MHz successive-approximation loop sets the 5-bit bias code.
                                             +--[pa unit 2]-- D2P/D2N --+      |
  REFIN -------------------------------- tap --[det, replica]-- DETR           |
                              RFOUT ----- tap --[det, main]----- DETM <--------+
- DETM, DETR --[cmp]-- CMP --[cal, SAR]-- CODE[4:0] --[bias, 5-bit DAC]-- VG_PA
- [ref, constant gm]--[bias]-- VG_DRV, VCAS, VB_DET       CLK 20 MHz, RSTN --[cal]-- DONE
+ DETM, DETR --[cmp]-- CMP --[cal, SAR]-- CODE[4:0] --[bias, 5-bit DAC]-- VG_PA, VG_DRV
+ [ref, constant gm]--[bias]-- VCAS, VB_DET              CLK 20 MHz, RSTN --[cal]-- DONE
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/cavpa.toml` on commit 96019ba, every
-block simulated from its schematic (nothing is drawn yet). At typical the loop settles
-on code 21 and meets +11 dBm. At the other three corners it runs to the end of the code
-range (code 31 at ss_hot and ss_cold, code 0 at ff_cold), because the code moves the
-output by only 2.3 to 3.8 dB while the output before calibration spreads over 10.7 dB. Those
-rows stand in `signoff/pending`, with every part that is not built yet.
+The figures below come from `signoff run signoff/cavpa.toml` in CI on a fresh clone of
+commit 1bd7e14, with cavpa_pa and cavpa_det simulated from their extracted layouts and
+every other block from its schematic. Every locked row on the transistors is met at all four corners. The rows on
+the real-number model, the logic's own benches and its flow are not built yet, and
+stand in `signoff/pending` with the project rows that are missed.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output power (dBm) | 10 to 12 | 11.12 | 5.10 | 6.35 | 13.01 |
-| code after calibration | | 21 | 31 | 31 | 0 |
-| output power at the reset code (dBm) | printed | 10.83 | 3.90 | 5.23 | 14.58 |
-| small-signal gain at the calibrated code (dB) | at least 20 | 24.62 | 21.37 | 18.65 | 19.37 |
-| PAE at the calibrated output (%) | at least 12 | 18.56 | 7.86 | 10.97 | 23.81 |
-| DC power at the calibrated output (mW) | at most 100 | 69.62 |  |  |  |
-| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.90 | 0.95 | 0.94 | 1.09 |
-| peak Vds, sg13_hv (V) | at most 3.3 | 1.53 | 1.41 | 1.33 | 1.52 |
-| least Rollett K, 0.1 to 10 GHz | above 1 | 35.9 | 63.3 | 88.1 | 24.4 |
-| greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.87 | 0.87 | 0.87 | 0.87 |
-| reference start-up (us) | at most 10 | 0.34 | 0.54 | 0.70 | 0.18 |
-| VG_PA settled after VDDC (us) | at most 20 | 0.37 | 0.57 | 0.70 | 0.20 |
-| second harmonic, stretch (dBc) | at most -30 | -83.5 | -90.1 | -86.8 | -80.2 |
-| PAE at typical, stretch (%) | at least 20 | 18.56 |  |  |  |
+| calibrated output power (dBm) | 10 to 12 | 11.02 | 11.14 | 11.02 | 10.77 |
+| code after calibration | | 14 | 28 | 28 | 9 |
+| output power at the reset code (dBm) | printed | 11.80 | 7.38 | 2.48 | 14.72 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 25.41 | 29.30 | 24.00 | 24.41 |
+| PAE at the calibrated output (%) | at least 12 | 16.27 | 14.95 | 17.63 | 16.13 |
+| DC power at the calibrated output (mW) | at most 100 at tt | 77.5 | 86.7 | 71.6 | 73.8 |
+| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.92 | 0.83 | 0.77 | 1.02 |
+| peak Vds, sg13_hv (V) | at most 3.3 | 1.32 | 1.55 | 1.45 | 1.27 |
+| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 3.96 | 2.01 | 5.81 | 1.93 |
+| greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
+| reference start-up (us) | at most 10 | 0.31 | 0.51 | 0.65 | 0.12 |
+| second harmonic, stretch (dBc) | at most -30 | -88.7 | -91.2 | -90.1 | -87.3 |
+| PAE at typical, stretch (%) | at least 20 | 16.27 |  |  |  |
 
-The model rows (P1dB, the mismatch run and the agreement), the logic's own benches and
-its OpenROAD flow are not built yet. The design-bench results and the review findings
-that they cover are in `doc/results.md` and `doc/design_review.rst`.
+The project's own rows hold the plan's budgets:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 15.80 | 13.32 | 14.86 | 17.38 |
+| P1dB at the calibrated code, transistors (dBm) | printed | 15.02 | 9.37 | 14.24 | 17.06 |
+| small-signal gain with margin (dB) | at least 22 | 25.41 | 29.30 | 24.00 | 24.41 |
+| expansion at the calibration drive (dB) | at most 4.3 | 1.62 | -2.15 | 3.04 | 2.37 |
+| output at code 31 (dBm) | at least 13.2 | 15.15 | 11.54 | 12.23 | 16.96 |
+| output at code 0 (dBm) | at most 9.2 | -0.11 | -4.31 | -11.17 | 3.24 |
+| output at code 16 (dBm) | printed | 11.81 | 7.41 | 2.86 | 14.72 |
+| largest code step (dB) | at most 0.45 | 1.06 | 1.09 | 1.18 | 1.04 |
+| smallest code step (dB) | at least 0 | 0.063 | 0.042 | 0.330 | 0.037 |
+| bias settling after the full code step (ns) | at most 40 | 16.4 | 19.4 | 29.5 | 14.1 |
+| VG_PA settled after VDDC (us) | at most 20 | 0.33 | 0.53 | 0.65 | 0.15 |
+
+The mismatch rows hold over 20 fixed-seed samples at tt.
+
+| row | limit | result |
+|---|---|---|
+| comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.48 to +2.06 |
+| calibration error of the detector pair and comparator (dB) | within 0.4 | -0.10 to +0.21 |
+| drain swing of unit 1 against unit 2 (dB) | within 0.5 | -0.03 to +0.02 |
+| second harmonic of the two units (dBc) | at most -30 | -76.8 to -57.7 |
+| output of the two units at a fixed gate drive (dBm) | at least 11 | 12.53 to 13.06 |
+
+Missed project rows: Psat at ss_hot, the top of the code range at ss_hot and ss_cold,
+and the largest code step at every corner. The loop still lands inside the window at
+both slow corners, because it reaches the balance below code 31. The output at code 16
+spreads over 11.9 dB across the corners against the plan's 8 dB.
+
+The design-bench results, the crossings of the specification's ranges and the review
+findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
 
 ## Start-up
 
 RSTN must stay low for at least 20 us after VPA and VDDC are valid, with the drive and
-the reference tone present. The reference and VG_PA settle within 0.7 us at every corner
-(start-up bench above). With that rule the loop never calibrates against a bias that is
-still moving. The pa_cal bench itself releases RSTN at 995 ns to keep its run short. That is after
-VG_PA has settled at every corner, since VDDC reaches 90% at 90 ns there.
+the reference tone present. The reference and VG_PA settle within 0.65 us at
+every corner (start-up bench above). With that rule the loop never calibrates against
+a bias that is still moving. The pa_cal bench itself releases RSTN at 995 ns to keep
+its run short. That is after VG_PA has settled at every corner, since VDDC reaches 90%
+at 90 ns there.
 
 ## Use
-
-Two commands cover the work:
 
 | command | what it does |
 |---|---|
 | `make` | builds the calibration logic and runs the whole circuit at typical (`pa_cal`), printing its figures |
-| `make test` | what CI runs: the logic build, the measurement tests, the logic testbenches and `signoff run signoff/cavpa.toml`, then the pending list |
+| `make test` | what CI runs: the logic build, the measurement tests, the logic testbenches, the layouts and their extraction, and `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | draws cavpa_det and cavpa_pa with Magic into `build/layout/` |
+| `make extract` | extracts cavpa_pa with Magic and merges each device's fingers back for simulation |
+| `make layout-png` | redraws the two layout pictures in `doc/` |
+| `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
 
 `make CORNER=ss_hot pa_cal` runs the whole circuit at another corner. The design benches
-(`make detpair`, `cmp`, `cal`, `codesweep`, `drivesweep`, `settle`) print their figures
-and keep them under `runs/`.
+(`make detpair`, `cmp`, `cmp_offset`, `det_cal`, `cal`, `codesweep`, `drivesweep`,
+`settle`, `units`) print their figures and keep them under `runs/`.
 
 `.ci/run` installs what the project needs (Debian packages, a Python virtual environment
-under `build/` with numpy, scikit-rf and pytest) and calls `make test`.
+under `build/` with numpy, scikit-rf, klayout and pytest) and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this design flow. `signoff run`
-judges every row of `signoff/cavpa.limits.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`, which CI prints.
+The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, the IHP
+SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this design flow.
+`signoff run` judges every row of `signoff/cavpa.limits.toml` and of the project's own
+rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI
+prints.
+
+## Drawn blocks
+
+The power-stage core and the detector pair are drawn in Magic from the kit's device
+generators (`layout/`). Each has a configuration of kind analog with one row on the
+block alone (`signoff/cavpa_pa.toml`, `signoff/cavpa_det.toml`), and both are
+simulated from their extracted layouts (capacitance only) in `signoff/cavpa.toml`.
+
+Magic extracts each ng=192 device of the power stage as 192 one-finger devices, which
+makes the whole-circuit transients about ten times slower. `make extract` merges each
+device's fingers back into one ng=192 device and keeps every extracted capacitor, and
+the configurations sign off on that netlist, which signoff matches against the
+schematic and checks for Magic's capacitance. The two views differ through the kit's
+model. A merged sg13_lv device keeps only 1/192 of the fringe capacitance term, so it
+shows about 0.19 pF less gate capacitance, and a merged sg13_hv device sees its
+35 ohm gate resistance once rather than shared by 192 fingers. On the core's own bench
+the merged netlist reads 0.35 dB below the schematic and Magic's netlist 0.8 dB above
+it.
+
+| block | area (um2) | extracted wiring (fF) | picture |
+|---|---|---|---|
+| cavpa_pa | 60,164 | 3,209 | `doc/cavpa_pa_layout.png` |
+| cavpa_det | 13,255 | 194 | `doc/cavpa_det_layout.png` |
 
 ## Run time
 
-CI (`.ci/run` on a fresh clone of commit b8838fc, 8 cores, empty HOME) took 12 minutes
-(39 CPU-minutes), most of it in `signoff run`, whose twelve bench runs (three benches at
-four corners) run in parallel. The CPU time of one run of each bench:
+CI (`.ci/run` on a fresh clone of commit 1bd7e14, 8 cores, empty HOME) took 33 minutes
+of wall time, most of it in `signoff run signoff/cavpa.toml` (31 minutes). The two
+analog configurations take about 40 s each. The CPU time of one run of each bench was
+read from the process table during that run. The machine ran nothing else, but for two
+short design benches in its first minutes.
 
-| bench | CPU a run | budget |
-|---|---|---|
-| pa_cal | about 9 min (36 min for its four corners) | 6 min |
-| sparam | 2 s at tt | 1 min |
-| startup | 10 s at tt | 1 min |
+| bench | runs in CI | CPU a run | budget |
+|---|---|---|---|
+| pa_cal | 4 corners | 22 to 31 min | 6 min |
+| codesweep | 4 corners | 7 to 9 min | |
+| det_cal | 20 samples at tt | about 1 min | |
+| cmp_offset | 20 samples at tt | about 17 s | |
+| units | 20 samples at tt | about 8 s | |
+| settle | 4 corners and the planted fault's 4 | about 1 min | |
+| sparam | 4 corners | 3 s, and 10 s of Magic extraction | 1 min |
+| startup | 4 corners | 10 s | 1 min |
 
-pa_cal runs over its budget because the transient covers 1.93 us of the whole circuit
-at 8 ps steps. The four corners of pa_cal set the length of the sign-off run (11 minutes
-of wall time, 37 CPU-minutes in all).
+pa_cal runs far over its budget. Its transient covers 2.05 us of the whole circuit at
+8 ps steps, with the larger power stage and driver, and ends with the drive sweep to
+0 dBm. The four corners of pa_cal set the length of the sign-off run, so CI misses the
+30-minute aim by a few minutes.
 
 ## Layout of the repository
 
@@ -102,9 +169,10 @@ of wall time, 37 CPU-minutes in all).
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top cell `cavpa` |
 | `rtl/` | the SAR calibration logic and its Verilator build for d_cosim |
-| `benches/` | ngspice decks, sign-off benches and design benches |
-| `cavpa_meas/` | the measurement code (tone, PAE, stresses, S-parameter stability) |
-| `tests/` | pytest tests of the measurement code, Icarus testbenches of the logic, and their cases |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, design notes and results |
-| `runs/` | recorded outputs of the design benches |
+| `layout/` | the Magic scripts of the drawn blocks, the GDS finishing and finger-merging scripts, the picture script |
+| `benches/` | ngspice decks, sign-off benches, design benches and the crossings configuration |
+| `cavpa_meas/` | the measurement code (tone, PAE, stresses, compression, S-parameter stability) |
+| `tests/` | pytest tests of the measurement code, Icarus testbenches of the logic, planted faults, and their cases |
+| `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list |
+| `doc/` | design review, design notes, results and layout pictures |
+| `runs/` | recorded outputs of the design benches and crossings |

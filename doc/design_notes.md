@@ -70,10 +70,16 @@ target is named.
   back to its own gate through the sg13_hv overlap and the coupled cascode gate,
   with the interstage's inductance. A smaller coupling MIM, a MIM from the
   cascode gate to ground and resistive damping alone each left K below zero.
-  Fix: a 0.3 pF MIM from each drain to the opposite gate, 0.45 kohm across the
-  PA gates and 1.7 kohm across the driver's primary. K is then at least 1.3 at
-  the four corners and every code of the sparam bench. At fast devices with
-  slow passives it falls to 0.3 at code 31.
+  Fix: a 0.3 pF MIM from each drain to the opposite gate, which alone brought K
+  to 1.3 or more on the schematic.
+- **The drawn core undid the neutralisation.** Its hv devices' interleaved
+  stripes put 190 fF from each drain to its cascode's source, a path around the
+  cascode that the schematic does not have, and K fell to 0.18 at ff_cold at
+  code 31. No MIM value alone held K above 1 at both ff_cold and tt, since the
+  window between too little and too much neutralisation closed. Fix: 0.25 kohm
+  across the PA gates and 0.9 kohm across the driver's primary, which widen the
+  window. K is then at least 1.93 at the four corners (sign-off run). At fast
+  devices with slow passives it falls to 0.30 at code 31, which is listed.
 - **VG_PA settled in 41 to 53 ns after the full code step.** A 12-finger replica took
   41 ns at ff_cold, and 24 fingers still took 46 ns at ss_hot and 53 ns at ss_cold
   against the extracted core. Probing the bias showed two causes. The 0.5 kohm
