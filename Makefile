@@ -3,7 +3,7 @@ SHELL := /bin/bash
 
 SIGNOFF := signoff
 CORNER ?= tt
-DESIGN_BENCHES := detpair cmp cal codesweep drivesweep settle cmp_offset det_cal
+DESIGN_BENCHES := detpair cmp cal codesweep drivesweep settle cmp_offset det_cal units
 
 .PHONY: all logic pa_cal test pytest logic-test signoff $(DESIGN_BENCHES) crossings layout layout-png extract clean FORCE
 
