@@ -144,13 +144,12 @@ def measure(path, f0=2.44e9, rload=50.0, rsource=50.0, periods=40, startup_ns=10
     # DRIVE SWEEP
     # Each drive level after the small-signal window is read over its last
     # sweep_periods periods, once the level has held for sweep_settle_ns.
-    sweep_starts = gain_stop + period * np.arange(int((time[-1] - gain_stop) / period))
-    sweep_amplitudes = np.array([abs(phasor(time, columns["rfsrc"], f0, start, start + period))
-                                 for start in sweep_starts])
+    after = starts >= gain_stop
+    sweep_starts = starts[after]
     settle_periods = int(np.ceil(sweep_settle_ns * 1e-9 / period))
     levels = []
     if sweep_starts.size:
-        for first, stop in plateaus(sweep_amplitudes, length=settle_periods + sweep_periods):
+        for _first, stop in plateaus(amplitudes[after], length=settle_periods + sweep_periods):
             start = sweep_starts[stop - sweep_periods]
             stop_time = start + sweep_periods * period
             source = abs(phasor(time, columns["rfsrc"], f0, start, stop_time))
