@@ -102,7 +102,7 @@ the covering test is not built or not yet run.
      - signoff runs on all 8 cores, each bench has a CPU budget, and the model
        takes compression from one ramped transient at no more than 5 codes.
      - CI time and each bench's CPU time in the README (run for the benches
-       that exist: pa_cal takes about 20 CPU-minutes against its 6; the model
+       that exist: pa_cal takes 28 to 32 CPU-minutes against its 6; the model
        and agree benches to come).
    * - R10
      - With k = 0.75 from each primary to the secondary, the combiner's

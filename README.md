@@ -141,16 +141,17 @@ it.
 
 ## Run time
 
-CI (`.ci/run` on a fresh clone of commit 1bd7e14, 8 cores, empty HOME) took 33 minutes
-of wall time, most of it in `signoff run signoff/cavpa.toml` (31 minutes). The two
-analog configurations take about 40 s each. The CPU time of one run of each bench was
-read from the process table during that run. The machine ran nothing else, but for two
-short design benches in its first minutes.
+CI (`.ci/run` on a fresh clone of commit 2362049, 8 cores, empty HOME) took 35 minutes
+of wall time, most of it in `signoff run signoff/cavpa.toml` (33 minutes). Its figures
+are those of the run on 1bd7e14 above, to the last digit. The two analog
+configurations take about 40 s each. The CPU time of pa_cal was read from the process
+table every 20 s during that run, on a machine that ran nothing else. The other benches'
+times are from single runs while designing.
 
 | bench | runs in CI | CPU a run | budget |
 |---|---|---|---|
-| pa_cal | 4 corners | 22 to 31 min | 6 min |
-| codesweep | 4 corners | 7 to 9 min | |
+| pa_cal | 4 corners | 28 (ss_cold) to 32 min (ff_cold) | 6 min |
+| codesweep | 4 corners | about 10 min | |
 | det_cal | 20 samples at tt | about 1 min | |
 | cmp_offset | 20 samples at tt | about 17 s | |
 | units | 20 samples at tt | about 8 s | |
@@ -161,7 +162,7 @@ short design benches in its first minutes.
 pa_cal runs far over its budget. Its transient covers 2.05 us of the whole circuit at
 8 ps steps, with the larger power stage and driver, and ends with the drive sweep to
 0 dBm. The four corners of pa_cal set the length of the sign-off run, so CI misses the
-30-minute aim by a few minutes.
+30-minute aim by about five minutes.
 
 ## Layout of the repository
 
