@@ -17,7 +17,7 @@ XM2NC D2N C2N X2N VSS sg13_hv_nmos w=960u l=0.45u ng=192
 * current peak it rises above VPA. With the gate held at VPA the sg13_hv device
 * limits the stage to about +10.5 dBm at ss_hot, and its source node swings
 * 1 V every cycle. The rppd feeds only the DC level.
-XRC1P VCAS C1P VSS rppd w=0.5u l=4u b=0                     ; 2.2 kohm, 3 ns with the MIM and gate
+XRC1P VCAS C1P VSS rppd w=0.5u l=4u b=0                     ; 2.2 kohm, 6 ns with the MIM and gate
 XRC1N VCAS C1N VSS rppd w=0.5u l=4u b=0
 XRC2P VCAS C2P VSS rppd w=0.5u l=4u b=0
 XRC2N VCAS C2N VSS rppd w=0.5u l=4u b=0
@@ -31,7 +31,8 @@ XCC2N GN C2N cap_cmim w=32u l=32u
 * the coupled cascode gate, and with the interstage's inductance that showed
 * as negative output resistance (|S22| up to 2.3 near 2.2 GHz, Rollett K down to
 * -2). A MIM from each drain to the opposite gate cancels it. The value is
-* sharp: 12.8 um leaves K at 0.46 at ff_cold, 15.5 um overshoots.
+* sharp: on the extracted core at code 31, 13.2 um leaves K at 0.93 at ff_cold
+* and 14.5 um at 0.83 at tt.
 XCN1P D1N GP cap_cmim w=14u l=14u                          ; 0.3 pF
 XCN1N D1P GN cap_cmim w=14u l=14u
 XCN2P D2N GP cap_cmim w=14u l=14u
