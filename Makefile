@@ -3,9 +3,9 @@ SHELL := /bin/bash
 
 SIGNOFF := signoff
 CORNER ?= tt
-DESIGN_BENCHES := detpair cmp cal codesweep drivesweep settle cmp_offset det_cal units
+DESIGN_BENCHES := detpair cmp cal codesweep drivesweep headroom settle cmp_offset det_cal units
 
-.PHONY: all logic pa_cal test pytest logic-test signoff $(DESIGN_BENCHES) crossings layout layout-png extract clean FORCE
+.PHONY: all logic pa_cal test pytest logic-test signoff $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
 
 all: pa_cal
 
@@ -46,6 +46,26 @@ $(DESIGN_BENCHES): logic
 	mkdir -p runs
 	echo "# Written by make $@ CORNER=$(CORNER)$(if $(AT), AT=$(AT))" > $(RECORD)
 	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) --out build/design/$@.$(CORNER) | tee -a $(RECORD)
+
+# ATTEMPTS
+# An attempt at a missed row is a patch of the design and one bench at one
+# corner. The patch is applied to a copy of the committed tree under build/,
+# whose layout is drawn and extracted afresh, and the record under
+# runs/attempts/ names the patch, the commit and the bench.
+# make attempt PATCH=runs/attempts/psat_slow.1.patch BENCH=headroom CORNER=ss_hot AT=code=31
+CONFIG ?= benches/design.toml
+ATTEMPT = $(basename $(notdir $(PATCH)))
+ATTEMPT_RUN = $(ATTEMPT).$(BENCH).$(CORNER)$(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT))))
+ATTEMPT_COPY = build/attempt/$(ATTEMPT_RUN)
+
+attempt:
+	test -f "$(PATCH)" && test -n "$(BENCH)"
+	rm -rf $(ATTEMPT_COPY) && mkdir -p $(ATTEMPT_COPY) runs/attempts
+	git archive HEAD | tar -x -C $(ATTEMPT_COPY)
+	patch -d $(ATTEMPT_COPY) -p1 < $(PATCH)
+	$(MAKE) -C $(ATTEMPT_COPY) extract > $(ATTEMPT_COPY).extract.log 2>&1
+	echo "# Written by make attempt PATCH=$(PATCH) BENCH=$(BENCH) CORNER=$(CORNER)$(if $(AT), AT=$(AT))$(if $(filter-out benches/design.toml,$(CONFIG)), CONFIG=$(CONFIG)) on commit $$(git rev-parse --short HEAD)" > runs/attempts/$(ATTEMPT_RUN).txt
+	cd $(ATTEMPT_COPY) && $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) --out ../$(ATTEMPT_RUN).out | tee -a $(CURDIR)/runs/attempts/$(ATTEMPT_RUN).txt
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's
