@@ -39,18 +39,20 @@ signoff: logic extract
 # Each prints its figures at CORNER and keeps them under runs/, where the
 # results quoted in doc/ are taken from. AT sets bench parameters, such as
 # AT=code=25.
-RECORD = runs/$@.$(CORNER)$(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT)))).txt
+RUN = $@.$(CORNER)$(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT))))
+RECORD = runs/$(RUN).txt
 comma := ,
 
 $(DESIGN_BENCHES): logic
 	mkdir -p runs
 	echo "# Written by make $@ CORNER=$(CORNER)$(if $(AT), AT=$(AT))" > $(RECORD)
-	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) --out build/design/$@.$(CORNER) | tee -a $(RECORD)
+	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) --out build/design/$(RUN) | tee -a $(RECORD)
 
 # ATTEMPTS
 # An attempt at a missed row is a patch of the design and one bench at one
 # corner. The patch is applied to a copy of the committed tree under build/,
-# whose layout is drawn and extracted afresh, and the record under
+# whose layout is drawn and extracted afresh for a configuration that
+# simulates the drawn blocks from their extraction, and the record under
 # runs/attempts/ names the patch, the commit and the bench.
 # make attempt PATCH=runs/attempts/psat_slow.1.patch BENCH=headroom CORNER=ss_hot AT=code=31
 CONFIG ?= benches/design.toml
@@ -63,7 +65,7 @@ attempt:
 	rm -rf $(ATTEMPT_COPY) && mkdir -p $(ATTEMPT_COPY) runs/attempts
 	git archive HEAD | tar -x -C $(ATTEMPT_COPY)
 	patch -d $(ATTEMPT_COPY) -p1 < $(PATCH)
-	$(MAKE) -C $(ATTEMPT_COPY) extract > $(ATTEMPT_COPY).extract.log 2>&1
+	$(if $(filter-out benches/design.toml,$(CONFIG)),$(MAKE) -C $(ATTEMPT_COPY) extract > $(ATTEMPT_COPY).extract.log 2>&1)
 	echo "# Written by make attempt PATCH=$(PATCH) BENCH=$(BENCH) CORNER=$(CORNER)$(if $(AT), AT=$(AT))$(if $(filter-out benches/design.toml,$(CONFIG)), CONFIG=$(CONFIG)) on commit $$(git rev-parse --short HEAD)" > runs/attempts/$(ATTEMPT_RUN).txt
 	cd $(ATTEMPT_COPY) && $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) --out ../$(ATTEMPT_RUN).out | tee -a $(CURDIR)/runs/attempts/$(ATTEMPT_RUN).txt
 
