@@ -31,6 +31,10 @@ proc stack {from to x1 y1 x2 y2} {
 # The VSS bus runs along the bottom and the drains leave at the top, where the
 # neutralisation MIMs and the two cross-coupled gate rails are placed.
 set pitch 166.0
+set lv_w 3.75                 ;# lv finger width
+set cap_w 54.0                ;# coupling MIM across the column
+set cap_l 37.5                ;# coupling MIM along the column
+set res_l 2.0                 ;# cascode gate feed length
 set lv_y 0.0
 set hv_y 13.0
 set lv_offset 30.72           ;# aligns the two guard rings on the outer side
@@ -40,13 +44,20 @@ set fingers 192
 set left [expr {-2 * $pitch}]
 set right [expr {2 * $pitch}]
 
+# The lv fingers grow downwards from a fixed gate side, so only the source
+# straps, the ring and the VSS plate below them move with the finger width.
+# The coupling MIM hangs from the hv gate strap, and the bus clears it.
+set lv_base [expr {$lv_y + 1.25 - $lv_w}]
+set bus_top [expr {$hv_y - 4.6 - $cap_l - 2.4}]
+
 # VSS BUS
-rect metal4 $left -34.0 $right -26.5
-rect via4 $left -33.5 $right -27.0
-rect metal5 $left -34.0 $right -26.5
-rect via5 [expr {$left + 0.5}] -33.5 [expr {$right - 0.5}] -27.0
-rect metal6 $left -34.0 $right -26.5
-pin VSS metal6 0 -30.25
+set bus_bottom [expr {$bus_top - 7.5}]
+rect metal4 $left $bus_bottom $right $bus_top
+rect via4 $left [expr {$bus_bottom + 0.5}] $right [expr {$bus_top - 0.5}]
+rect metal5 $left $bus_bottom $right $bus_top
+rect via5 [expr {$left + 0.5}] [expr {$bus_bottom + 0.5}] [expr {$right - 0.5}] [expr {$bus_top - 0.5}]
+rect metal6 $left $bus_bottom $right $bus_top
+pin VSS metal6 0 [expr {$bus_top - 3.75}]
 
 # VCAS LINE
 rect metal2 $left [expr {$lv_y + 2.4}] $right [expr {$lv_y + 3.0}]
@@ -55,7 +66,7 @@ pin VCAS metal2 [expr {$left + 1.0}] [expr {$lv_y + 2.7}]
 # One column. Positions across the column are given as u from the hv device's
 # centre towards the MIM side; side is +1 when that is towards +x.
 proc column {hv_x side lv_name hv_name cap_name res_name drain} {
-    global lv_y hv_y lv_offset lv_pitch hv_pitch fingers
+    global lv_y lv_w lv_base hv_y lv_offset lv_pitch hv_pitch fingers cap_w cap_l bus_top res_l
     set x [list apply {{hv_x side u} {expr {$hv_x + $side * $u}}} $hv_x $side]
     set lv_x [{*}$x [expr {-$lv_offset}]]
     set lv_half [expr {$fingers / 2 * $lv_pitch + 0.1}]
@@ -68,18 +79,19 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
     # devices, gate bars towards the gap between them
     # With one gate bar, the rings must be pushed out for the gate-to-pSD rules,
     # and the hv stripes shortened to clear the gate bar on Metal2.
-    place sg13_lv_nmos $lv_name $lv_x $lv_y w 2.5 l 0.13 nf $fingers conn_gates 1 guard 1 topc 1 botc 0 \
+    set lv_centre [expr {($lv_y + 1.25 + $lv_base) / 2.0}]
+    place sg13_lv_nmos $lv_name $lv_x $lv_centre w $lv_w l 0.13 nf $fingers conn_gates 1 guard 1 topc 1 botc 0 \
         set_y_to_guard 0.5
     place sg13_hv_nmos $hv_name $hv_x $hv_y w 5 l 0.45 nf $fingers conn_gates 1 guard 1 topc 0 botc 1 \
         set_y_to_guard 0.6 viasrc 90 viadrn 90
 
     # lv straps: sources on even stripes below, drains on odd stripes above
-    rect metal3 $lv_l [expr {$lv_y - 1.21}] $lv_r [expr {$lv_y - 0.16}]
+    rect metal3 $lv_l [expr {$lv_base + 0.04}] $lv_r [expr {$lv_y - 0.16}]
     rect metal3 $lv_l [expr {$lv_y + 0.05}] $lv_r [expr {$lv_y + 1.02}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set stripe [expr {$lv_x + ($k - $fingers / 2) * $lv_pitch}]
         if {$k % 2 == 0} {
-            rect via2 [expr {$stripe - 0.1}] [expr {$lv_y - 1.15}] [expr {$stripe + 0.1}] [expr {$lv_y - 0.25}]
+            rect via2 [expr {$stripe - 0.1}] [expr {$lv_base + 0.1}] [expr {$stripe + 0.1}] [expr {$lv_y - 0.25}]
         } else {
             rect via2 [expr {$stripe - 0.1}] [expr {$lv_y + 0.1}] [expr {$stripe + 0.1}] [expr {$lv_y + 0.95}]
         }
@@ -103,21 +115,21 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
     for {set i 0} {$i < 4} {incr i} {
         set x1 [expr {$lv_l + $i * ($strip + 1.5)}]
         set x2 [expr {$x1 + $strip}]
-        rect via3 $x1 [expr {$lv_y - 1.1}] $x2 [expr {$lv_y - 0.6}]
-        rect metal4 $x1 -26.5 $x2 [expr {$lv_y - 0.55}]
-        rect via4 $x1 -26.0 $x2 [expr {$lv_y - 3.5}]
-        rect metal5 $x1 -26.5 $x2 [expr {$lv_y - 3.0}]
+        rect via3 $x1 [expr {$lv_base + 0.15}] $x2 [expr {$lv_y - 0.6}]
+        rect metal4 $x1 $bus_top $x2 [expr {$lv_y - 0.55}]
+        rect via4 $x1 [expr {$bus_top + 0.5}] $x2 [expr {$lv_base - 2.25}]
+        rect metal5 $x1 $bus_top $x2 [expr {$lv_base - 1.75}]
     }
 
     # lv ring to the VSS plate, and both rings joined on Metal1 at the lv ends
-    rect metal1 [expr {$lv_l - 0.49}] [expr {$lv_y - 2.9}] [expr {$lv_r + 0.49}] [expr {$lv_y - 1.945}]
-    stack 1 3 $lv_l [expr {$lv_y - 2.8}] $lv_r [expr {$lv_y - 2.35}]
+    rect metal1 [expr {$lv_l - 0.49}] [expr {$lv_base - 1.65}] [expr {$lv_r + 0.49}] [expr {$lv_base - 0.695}]
+    stack 1 3 $lv_l [expr {$lv_base - 1.55}] $lv_r [expr {$lv_base - 1.1}]
     for {set i 0} {$i < 4} {incr i} {
         set x1 [expr {$lv_l + $i * ($strip + 1.5)}]
-        rect via3 $x1 [expr {$lv_y - 2.8}] [expr {$x1 + $strip}] [expr {$lv_y - 2.35}]
+        rect via3 $x1 [expr {$lv_base - 1.55}] [expr {$x1 + $strip}] [expr {$lv_base - 1.1}]
     }
     foreach end {-1 1} {
-        rect metal1 [expr {$lv_x + $end * 49.39}] [expr {$lv_y - 2.105}] [expr {$lv_x + $end * 49.95}] [expr {$hv_y - 3.35}]
+        rect metal1 [expr {$lv_x + $end * 49.39}] [expr {$lv_base - 0.855}] [expr {$lv_x + $end * 49.95}] [expr {$hv_y - 3.35}]
     }
 
     # X plate on Metal4, lv drains up to hv sources
@@ -141,8 +153,8 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
     rect metal3 $hv_l [expr {$hv_y - 4.6}] $hv_r [expr {$hv_y - 2.525}]
 
     # coupling MIM, top plate from the gate strap through a TopMetal1 bridge
-    set cap_u 42.0
-    place cap_cmim $cap_name [{*}$x $cap_u] [expr {$hv_y - 20.6}] w 32 l 32 wmax 40 lmax 40
+    set cap_u [expr {26.0 + $cap_w / 2.0}]
+    place cap_cmim $cap_name [{*}$x $cap_u] [expr {$hv_y - 4.6 - $cap_l / 2.0}] w $cap_w l $cap_l wmax 75 lmax 75
     stack 3 5 [{*}$x 21.0] [expr {$lv_y + 1.7}] [{*}$x 23.0] [expr {$lv_y + 3.7}]
     rect via5 [{*}$x 21.4] [expr {$lv_y + 2.1}] [{*}$x 22.6] [expr {$lv_y + 3.3}]
     rect metal6 [{*}$x 20.6] [expr {$lv_y + 1.4}] [{*}$x 30.0] [expr {$lv_y + 4.0}]
@@ -150,13 +162,18 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
     stack 3 5 [{*}$x 39.2] [expr {$hv_y - 6.3}] [{*}$x 44.8] [expr {$hv_y - 5.0}]
 
     # cascode gate feed from the VCAS line
+    # The top head stays clear of the gate rail below it, and a Metal2 tail
+    # joins the bottom head to the VCAS line.
     set res_u 66.0
-    set res_y [expr {$lv_y + 4.98}]
-    place rppd $res_name [{*}$x $res_u] $res_y w 0.5 l 4 bar 0 guard 0
+    set res_half [expr {$res_l / 2.0}]
+    set head [expr {$lv_y + 6.98}]
+    set res_y [expr {$head - $res_half}]
+    place rppd $res_name [{*}$x $res_u] $res_y w 0.5 l $res_l bar 0 guard 0
     set res_x [{*}$x $res_u]
-    rect metal2 [expr {$res_x - 0.2}] [expr {$res_y + 2.08}] [expr {$res_x + 0.2}] [expr {$res_y + 2.48}]
-    rect via2 [expr {$res_x - 0.1}] [expr {$res_y + 2.18}] [expr {$res_x + 0.1}] [expr {$res_y + 2.38}]
-    rect metal3 [expr {$res_x - 0.3}] [expr {$res_y + 2.0}] [expr {$res_x + 0.3}] [expr {$hv_y - 4.0}]
+    rect metal2 [expr {$res_x - 0.2}] [expr {$lv_y + 2.4}] [expr {$res_x + 0.2}] [expr {$res_y - $res_half - 0.08}]
+    rect metal2 [expr {$res_x - 0.2}] [expr {$head + 0.08}] [expr {$res_x + 0.2}] [expr {$head + 0.48}]
+    rect via2 [expr {$res_x - 0.1}] [expr {$head + 0.18}] [expr {$res_x + 0.1}] [expr {$head + 0.38}]
+    rect metal3 [expr {$res_x - 0.3}] $head [expr {$res_x + 0.3}] [expr {$hv_y - 4.0}]
 
     return [list $lv_l $lv_r]
 }

@@ -18,16 +18,16 @@ XI0P B0N B0 VDDC VDDC sg13_lv_pmos w=1u l=0.13u
 XI0N B0N B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * PA DAC
-* One LSB is about three reference units. Each bit is one device so that it takes
-* one mismatch draw. The fingers are 2u/0.5u, a quarter of the reference's gate
+* One LSB is about 4.5 reference units. Each bit is one device so that it takes
+* one mismatch draw. The fingers are 3u/0.5u, well under the reference's gate
 * area for the same width to length, because at 4u/1u the DAC's 2.7 pF on PB
 * held the reference's start-up at ss_cold to 1.3 us.
-XP10 REP PB VDDC VDDC sg13_lv_pmos w=72u l=0.5u ng=36   ; pedestal of 12 LSB keeps code 0 in class AB at ff_cold
-XP4 S4 PB VDDC VDDC sg13_lv_pmos w=96u l=0.5u ng=48     ; 16 LSB
-XP3 S3 PB VDDC VDDC sg13_lv_pmos w=48u l=0.5u ng=24     ; 8 LSB
-XP2 S2 PB VDDC VDDC sg13_lv_pmos w=24u l=0.5u ng=12     ; 4 LSB
-XP1 S1 PB VDDC VDDC sg13_lv_pmos w=12u l=0.5u ng=6      ; 2 LSB
-XP0 S0 PB VDDC VDDC sg13_lv_pmos w=6u l=0.5u ng=3       ; 1 LSB
+XP10 REP PB VDDC VDDC sg13_lv_pmos w=108u l=0.5u ng=36  ; pedestal of 12 LSB keeps code 0 in class AB at ff_cold
+XP4 S4 PB VDDC VDDC sg13_lv_pmos w=144u l=0.5u ng=48    ; 16 LSB
+XP3 S3 PB VDDC VDDC sg13_lv_pmos w=72u l=0.5u ng=24     ; 8 LSB
+XP2 S2 PB VDDC VDDC sg13_lv_pmos w=36u l=0.5u ng=12     ; 4 LSB
+XP1 S1 PB VDDC VDDC sg13_lv_pmos w=18u l=0.5u ng=6      ; 2 LSB
+XP0 S0 PB VDDC VDDC sg13_lv_pmos w=9u l=0.5u ng=3       ; 1 LSB
 
 * PA DAC STEERING
 * Each bit current flows all the time, into the replica or into a dummy of it,
@@ -48,22 +48,27 @@ XS0B DUMP B0 S0 VDDC sg13_lv_pmos w=1.5u l=0.13u
 * 36 fingers of the PA device, about 1:11 to each side. The four PA units'
 * gates and their coupling MIMs need that gm: a single finger settled in 185 ns
 * after a code step, and 24 fingers in 42 ns against the extracted core.
-XMR REP REP VSS VSS sg13_lv_nmos w=90u l=0.13u ng=36    ; 0.36 to 1.3 mA, 10 to 36 uA a finger at tt
-XMRD DUMP DUMP VSS VSS sg13_lv_nmos w=90u l=0.13u ng=36 ; dummy replica takes the bits that are off
-XRR REP VG_PA VSS rppd w=2u l=0.8u b=0                  ; 0.15 kohm, 2 ns into the gates and coupling MIMs
+* The cascode gates' DC feed sets the tail of the settling, so VCAS and the
+* feeds are kept low in resistance as well.
+XMR REP REP VSS VSS sg13_lv_nmos w=135u l=0.13u ng=36   ; 0.54 to 2 mA, 15 to 54 uA a finger at tt
+XMRD DUMP DUMP VSS VSS sg13_lv_nmos w=135u l=0.13u ng=36 ; dummy replica takes the bits that are off
+XRR REP VG_PA VSS rppd w=2u l=0.4u b=0                  ; about 0.1 kohm into the gates and coupling MIMs
 XCR VG_PA VSS cap_cmim w=20u l=20u                      ; 0.6 pF holds the centre tap at RF
 
 * DRIVER SEGMENT CURRENT
-* The two upper bits set a segment current of 40, 60, 90 or 135 uA at tt,
-* 1.5x a segment, sunk from NB by 1u/1u fingers of 5 uA. Every branch is built
+* The two upper bits set a segment current of 40, 60, 100 or 160 uA at tt,
+* sunk from NB by 1u/1u fingers of 5 uA. The steps into codes 16 and 24 are the
+* larger, because the PA DAC's carries there lose a few mV of VG_PA at the
+* lowest core supply, where its sources have little headroom, and the output is
+* already compressed at ss_hot. Every branch is built
 * from the same finger because single devices of scaled width missed the 1.5
 * ratio by enough to make the code step back at each segment edge. The B4 and
 * B3 product needs its own branch (series switches into PS, parallel switches
 * to the dump).
 XNS NSB NB VSS VSS sg13_lv_nmos w=8u l=1u ng=8          ; 40 uA, always on
 XNS3 NS3 NB VSS VSS sg13_lv_nmos w=4u l=1u ng=4         ; 20 uA
-XNS4 NS4 NB VSS VSS sg13_lv_nmos w=10u l=1u ng=10       ; 50 uA
-XNS43 NS43 NB VSS VSS sg13_lv_nmos w=5u l=1u ng=5       ; 25 uA for B4 and B3 together
+XNS4 NS4 NB VSS VSS sg13_lv_nmos w=12u l=1u ng=12       ; 60 uA
+XNS43 NS43 NB VSS VSS sg13_lv_nmos w=8u l=1u ng=8       ; 40 uA for B4 and B3 together
 XTB PS VDDC NSB VSS sg13_lv_nmos w=4u l=0.13u           ; matches the switches' drop
 XT3A PS B3 NS3 VSS sg13_lv_nmos w=2u l=0.13u
 XT3B VDDC B3N NS3 VSS sg13_lv_nmos w=2u l=0.13u
@@ -97,7 +102,7 @@ XRD DRV VG_DRV VSS rppd w=1u l=1.6u b=0
 XCD VG_DRV VSS cap_cmim w=20u l=20u                     ; 0.6 pF holds the balun centre tap
 
 * CASCODE GATE
-XRC VPA VCAS VSS rppd w=2u l=3.6u b=0                   ; 500 ohm, so the gates recover from RF charge in 3 ns
+XRC VPA VCAS VSS rppd w=2u l=0.9u b=0                   ; about 0.16 kohm, so a code step leaves no slow tail on VCAS
 XCC VCAS VSS cap_cmim w=58u l=58u                       ; 5 pF returns the cascode gates' RF to ground
 
 * DETECTOR BIAS

@@ -9,16 +9,16 @@ XM4 DN VCAS XN VSS sg13_hv_nmos w=720u l=0.45u ng=288
 * INTERSTAGE TRANSFORMER
 * Both windings are centre tapped. The halves couple 0.5, so 0.65 between
 * halves of different windings gives k = 0.75 between the whole windings.
-* The secondary steps down about 2.2:1 into the PA gates, whose coupled
-* cascode gates make them a lossy load of 2 to 3 pF a side.
+* The secondary steps down about 2.1:1 into the PA gates, whose coupled
+* cascode gates make them a lossy capacitive load.
 LPA DP NPA 2.0n                       ; 6 nH differential primary
 RPA NPA VPA 3.83                      ; Q = 12 of the differential winding
 LPB VPA NPB 2.0n
 RPB NPB DN 3.83
-LSA GP NSA 0.4n                       ; 1.2 nH differential secondary
-RSA NSA VG_PA 0.77                    ; PA gate bias enters at the centre tap with no series resistor
-LSB VG_PA NSB 0.4n
-RSB NSB GN 0.77
+LSA GP NSA 0.45n                      ; 1.35 nH differential secondary
+RSA NSA VG_PA 0.87                    ; PA gate bias enters at the centre tap with no series resistor
+LSB VG_PA NSB 0.45n
+RSB NSB GN 0.87
 KPAB LPA LPB 0.5
 KSAB LSA LSB 0.5
 KPASA LPA LSA 0.65
@@ -29,7 +29,7 @@ KPBSB LPB LSB 0.65
 * TUNING AND DAMPING
 XC1 DP DN cap_cmim w=8u l=8u          ; 0.1 pF with the cascode drains
 XR1 DP DN VSS rppd w=2u l=6u b=0      ; 0.9 kohm holds the primary's Q down
-XR2 GP GN VSS rppd w=2u l=1.5u b=0    ; 0.25 kohm damps the gate network, which the PA's feedback turns negative
+XR2 GP GN VSS rppd w=2u l=0.9u b=0    ; about 0.17 kohm damps the gate network, which the PA's feedback turns negative
 XCW1 GP VSS cparasitic c=20f          ; 200 um gate feed to both PA units
 XCW2 GN VSS cparasitic c=20f
 

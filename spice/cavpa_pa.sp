@@ -1,14 +1,14 @@
 .subckt cavpa_pa GP GN D1P D1N D2P D2N VCAS VSS
 
 * UNIT 1
-XM1P X1P GP VSS VSS sg13_lv_nmos w=480u l=0.13u ng=192     ; 40 mA peak at ss_hot with the drain near 0.1 V
-XM1N X1N GN VSS VSS sg13_lv_nmos w=480u l=0.13u ng=192
+XM1P X1P GP VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192     ; 3.75 um fingers, 1.5 dB more Psat at ss_hot than 2.5 um
+XM1N X1N GN VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192
 XM1PC D1P C1P X1P VSS sg13_hv_nmos w=960u l=0.45u ng=192   ; wider only adds charge on X1P and loses power
 XM1NC D1N C1N X1N VSS sg13_hv_nmos w=960u l=0.45u ng=192
 
 * UNIT 2
-XM2P X2P GP VSS VSS sg13_lv_nmos w=480u l=0.13u ng=192
-XM2N X2N GN VSS VSS sg13_lv_nmos w=480u l=0.13u ng=192
+XM2P X2P GP VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192
+XM2N X2N GN VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192
 XM2PC D2P C2P X2P VSS sg13_hv_nmos w=960u l=0.45u ng=192
 XM2NC D2N C2N X2N VSS sg13_hv_nmos w=960u l=0.45u ng=192
 
@@ -17,14 +17,14 @@ XM2NC D2N C2N X2N VSS sg13_hv_nmos w=960u l=0.45u ng=192
 * current peak it rises above VPA. With the gate held at VPA the sg13_hv device
 * limits the stage to about +10.5 dBm at ss_hot, and its source node swings
 * 1 V every cycle. The rppd feeds only the DC level.
-XRC1P VCAS C1P VSS rppd w=0.5u l=4u b=0                     ; 2.2 kohm, 6 ns with the MIM and gate
-XRC1N VCAS C1N VSS rppd w=0.5u l=4u b=0
-XRC2P VCAS C2P VSS rppd w=0.5u l=4u b=0
-XRC2N VCAS C2N VSS rppd w=0.5u l=4u b=0
-XCC1P GP C1P cap_cmim w=32u l=32u                          ; 1.55 pF against about 1.3 pF of sg13_hv gate
-XCC1N GN C1N cap_cmim w=32u l=32u
-XCC2P GP C2P cap_cmim w=32u l=32u
-XCC2N GN C2N cap_cmim w=32u l=32u
+XRC1P VCAS C1P VSS rppd w=0.5u l=2u b=0                     ; about 1.1 kohm, 5 ns with the MIM and gate
+XRC1N VCAS C1N VSS rppd w=0.5u l=2u b=0
+XRC2P VCAS C2P VSS rppd w=0.5u l=2u b=0
+XRC2N VCAS C2N VSS rppd w=0.5u l=2u b=0
+XCC1P GP C1P cap_cmim w=54u l=37.5u                        ; 3.0 pF against about 1.3 pF of sg13_hv gate
+XCC1N GN C1N cap_cmim w=54u l=37.5u
+XCC2P GP C2P cap_cmim w=54u l=37.5u
+XCC2N GN C2N cap_cmim w=54u l=37.5u
 
 * NEUTRALISATION
 * Each drain feeds back to its own side's gate through the sg13_hv overlap and

@@ -9,7 +9,7 @@ follows its own side's drive through a MIM, so the cascode can pass the peak cur
 at the slow corner with its DC gate at VPA. A square-law detector on the output is
 compared with a matched replica driven by a reference tone, and a 20 MHz
 successive-approximation loop sets the 5-bit code. The code sets the driver's class-A
-current (1.5x for every eight codes) and the power stage's gate bias (a pedestal and a
+current (about 1.5x for every eight codes) and the power stage's gate bias (a pedestal and a
 linear slope).
 
 ```
@@ -24,43 +24,45 @@ linear slope).
 
 ## Results
 
-The figures below come from `signoff run signoff/cavpa.toml` in CI on a fresh clone of
-commit 1bd7e14, with cavpa_pa and cavpa_det simulated from their extracted layouts and
-every other block from its schematic. Every locked row on the transistors is met at all four corners. The rows on
-the real-number model, the logic's own benches and its flow are not built yet, and
-stand in `signoff/pending` with the project rows that are missed.
+The figures below come from `signoff run signoff/cavpa.toml` on the tree of this
+commit, made in a working copy before it was committed (the run that CI repeats on a
+fresh clone), with cavpa_pa and cavpa_det simulated from their extracted layouts and
+every other block from its schematic. Every locked row on the transistors is met at
+all four corners. The rows on the real-number model, the logic's own benches and its
+flow are not built yet, and stand in `signoff/pending` with the project rows that are
+missed.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output power (dBm) | 10 to 12 | 11.02 | 11.14 | 11.02 | 10.77 |
-| code after calibration | | 14 | 28 | 28 | 9 |
-| output power at the reset code (dBm) | printed | 11.80 | 7.38 | 2.48 | 14.72 |
-| small-signal gain at the calibrated code (dB) | at least 20 | 25.41 | 29.30 | 24.00 | 24.41 |
-| PAE at the calibrated output (%) | at least 12 | 16.27 | 14.95 | 17.63 | 16.13 |
-| DC power at the calibrated output (mW) | at most 100 at tt | 77.5 | 86.7 | 71.6 | 73.8 |
-| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.92 | 0.83 | 0.77 | 1.02 |
-| peak Vds, sg13_hv (V) | at most 3.3 | 1.32 | 1.55 | 1.45 | 1.27 |
-| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 3.96 | 2.01 | 5.81 | 1.93 |
+| calibrated output power (dBm) | 10 to 12 | 10.39 | 11.10 | 10.98 | 11.16 |
+| code after calibration |  | 15 | 26 | 26 | 12 |
+| output power at the reset code (dBm) | printed | 11.26 | 7.43 | 3.07 | 13.13 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 26.09 | 28.10 | 24.73 | 26.71 |
+| PAE at the calibrated output (%) | at least 12 | 13.93 | 14.24 | 17.23 | 16.02 |
+| DC power at the calibrated output (mW) | at most 100 at tt | 78.4 | 90.4 | 72.6 | 81.4 |
+| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.95 | 0.83 | 0.77 | 0.99 |
+| peak Vds, sg13_hv (V) | at most 3.3 | 1.34 | 1.47 | 1.40 | 1.33 |
+| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 6.11 | 7.22 | 11.00 | 1.26 |
 | greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
-| reference start-up (us) | at most 10 | 0.31 | 0.51 | 0.65 | 0.12 |
-| second harmonic, stretch (dBc) | at most -30 | -88.7 | -91.2 | -90.1 | -87.3 |
-| PAE at typical, stretch (%) | at least 20 | 16.27 |  |  |  |
+| reference start-up (us) | at most 10 | 0.44 | 0.68 | 0.86 | 0.24 |
+| second harmonic, stretch (dBc) | at most -30 | -86.1 | -89.7 | -88.3 | -88.6 |
+| PAE at typical, stretch (%) | at least 20 | 13.93 |  |  |  |
 
 The project's own rows hold the plan's budgets:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 15.80 | 13.32 | 14.86 | 17.38 |
-| P1dB at the calibrated code, transistors (dBm) | printed | 15.02 | 9.37 | 14.24 | 17.06 |
-| small-signal gain with margin (dB) | at least 22 | 25.41 | 29.30 | 24.00 | 24.41 |
-| expansion at the calibration drive (dB) | at most 4.3 | 1.62 | -2.15 | 3.04 | 2.37 |
-| output at code 31 (dBm) | at least 13.2 | 15.15 | 11.54 | 12.23 | 16.96 |
-| output at code 0 (dBm) | at most 9.2 | -0.11 | -4.31 | -11.17 | 3.24 |
-| output at code 16 (dBm) | printed | 11.81 | 7.41 | 2.86 | 14.72 |
-| largest code step (dB) | at most 0.45 | 1.06 | 1.09 | 1.18 | 1.04 |
-| smallest code step (dB) | at least 0 | 0.063 | 0.042 | 0.330 | 0.037 |
-| bias settling after the full code step (ns) | at most 40 | 16.4 | 19.4 | 29.5 | 14.1 |
-| VG_PA settled after VDDC (us) | at most 20 | 0.33 | 0.53 | 0.65 | 0.15 |
+| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 16.81 | 14.62 | 16.21 | 18.18 |
+| P1dB at the calibrated code, transistors (dBm) | printed | 15.32 | 11.13 | 15.44 | 17.00 |
+| small-signal gain with margin (dB) | at least 22 | 26.09 | 28.10 | 24.73 | 26.71 |
+| expansion at the calibration drive (dB) | at most 4.3 | 0.32 | -0.98 | 2.26 | 0.47 |
+| output at code 31 (dBm) | at least 13.2 | 15.10 | 11.81 | 12.72 | 16.57 |
+| output at code 0 (dBm) | at most 9.2 | 1.27 | -2.47 | -8.06 | 4.03 |
+| output at code 16 (dBm) | printed | 11.16 | 7.63 | 4.66 | 13.05 |
+| largest code step (dB) | at most 0.45 | 0.92 | 0.90 | 1.30 | 0.82 |
+| smallest code step (dB) | at least 0 | 0.108 | 0.116 | 0.286 | 0.114 |
+| bias settling after the full code step (ns) | at most 40 | 27.3 | 31.0 | 36.9 | 24.2 |
+| VG_PA settled after VDDC (us) | at most 20 | 0.48 | 0.70 | 0.86 | 0.27 |
 
 The mismatch rows hold over 20 fixed-seed samples at tt.
 
@@ -69,13 +71,19 @@ The mismatch rows hold over 20 fixed-seed samples at tt.
 | comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.48 to +2.06 |
 | calibration error of the detector pair and comparator (dB) | within 0.4 | -0.10 to +0.21 |
 | drain swing of unit 1 against unit 2 (dB) | within 0.5 | -0.03 to +0.02 |
-| second harmonic of the two units (dBc) | at most -30 | -76.8 to -57.7 |
-| output of the two units at a fixed gate drive (dBm) | at least 11 | 12.53 to 13.06 |
+| second harmonic of the two units (dBc) | at most -30 | -87.3 to -57.5 |
+| output of the two units at a fixed gate drive (dBm) | at least 11 | 13.04 to 13.64 |
 
-Missed project rows: Psat at ss_hot, the top of the code range at ss_hot and ss_cold,
-and the largest code step at every corner. The loop still lands inside the window at
-both slow corners, because it reaches the balance below code 31. The output at code 16
-spreads over 11.9 dB across the corners against the plan's 8 dB.
+At the crossings of the specification's ranges (`signoff/cavpa_crossings.toml`: slow
+and cold, fast and hot at the low supplies, and passives against transistors) the
+least Rollett K is 3.17, at fast devices with wcs passives.
+
+Missed project rows: the top of the code range at ss_hot and ss_cold, and the largest
+code step at every corner. The loop still lands inside the window at both slow
+corners, because it reaches the balance below code 31. The output at code 16 spreads
+over 8.4 dB across the corners in the code sweep, and the output at the reset code in
+pa_cal over 10.1 dB, against the plan's 8 dB. The DC power at the calibrated output
+at ss_hot is 90.4 mW, over the plan's 85 mW budget; the locked DC-power row is at tt.
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
@@ -83,7 +91,7 @@ findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
 ## Start-up
 
 RSTN must stay low for at least 20 us after VPA and VDDC are valid, with the drive and
-the reference tone present. The reference and VG_PA settle within 0.65 us at
+the reference tone present. The reference and VG_PA settle within 0.86 us at
 every corner (start-up bench above). With that rule the loop never calibrates against
 a bias that is still moving. The pa_cal bench itself releases RSTN at 995 ns to keep
 its run short. That is after VG_PA has settled at every corner, since VDDC reaches 90%
@@ -99,10 +107,11 @@ at 90 ns there.
 | `make extract` | extracts cavpa_pa with Magic and merges each device's fingers back for simulation |
 | `make layout-png` | redraws the two layout pictures in `doc/` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
+| `make attempt PATCH=... BENCH=... CORNER=...` | applies a recorded attempt's patch to a copy of the committed tree, runs one bench there and keeps the record under `runs/attempts/` |
 
 `make CORNER=ss_hot pa_cal` runs the whole circuit at another corner. The design benches
 (`make detpair`, `cmp`, `cmp_offset`, `det_cal`, `cal`, `codesweep`, `drivesweep`,
-`settle`, `units`) print their figures and keep them under `runs/`.
+`headroom`, `settle`, `units`) print their figures and keep them under `runs/`.
 
 `.ci/run` installs what the project needs (Debian packages, a Python virtual environment
 under `build/` with numpy, scikit-rf, klayout and pytest) and calls `make test`.
@@ -129,14 +138,14 @@ device's fingers back into one ng=192 device and keeps every extracted capacitor
 the configurations sign off on that netlist, which signoff matches against the
 schematic and checks for Magic's capacitance. The two views differ through the kit's
 model. A merged sg13_lv device keeps only 1/192 of the fringe capacitance term, so it
-shows about 0.19 pF less gate capacitance, and a merged sg13_hv device sees its
-35 ohm gate resistance once rather than shared by 192 fingers. On the core's own bench
-the merged netlist reads 0.35 dB below the schematic and Magic's netlist 0.8 dB above
-it.
+shows less gate capacitance (about 0.19 pF with the earlier 2.5 um fingers), and a
+merged sg13_hv device sees its 35 ohm gate resistance once rather than shared by 192
+fingers. On the core's own bench at tt the merged netlist reads 0.33 dB below the
+schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 dBm).
 
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
-| cavpa_pa | 60,164 | 3,209 | `doc/cavpa_pa_layout.png` |
+| cavpa_pa | 63,544 | 3,598 | `doc/cavpa_pa_layout.png` |
 | cavpa_det | 13,255 | 194 | `doc/cavpa_det_layout.png` |
 
 ## Run time

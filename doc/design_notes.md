@@ -78,8 +78,10 @@ target is named.
   code 31. No MIM value alone held K above 1 at both ff_cold and tt, since the
   window between too little and too much neutralisation closed. Fix: 0.25 kohm
   across the PA gates and 0.9 kohm across the driver's primary, which widen the
-  window. K is then at least 1.93 at the four corners (sign-off run). At fast
-  devices with slow passives it falls to 0.30 at code 31, which is listed.
+  window. K was then at least 1.93 at the four corners, but 0.30 at code 31 with
+  fast devices and slow passives, where the MIMs over-compensate. The larger
+  core of the notes below holds K at 3.17 at that crossing, which is now a row of
+  `signoff/cavpa_crossings.toml`.
 - **VG_PA settled in 41 to 53 ns after the full code step.** A 12-finger replica took
   41 ns at ff_cold, and 24 fingers still took 46 ns at ss_hot and 53 ns at ss_cold
   against the extracted core. Probing the bias showed two causes. The 0.5 kohm
@@ -96,6 +98,40 @@ target is named.
   ss_cold. Fix: 2u/0.5u fingers, a quarter of the gate area, and the start-up
   bench's figure at ss_cold fell to 0.65 us, inside the 995 ns at which pa_cal
   releases RSTN.
+- **Psat at ss_hot stayed 1.2 dB short after the coupled cascode gates.** The
+  sign-off run gave 13.3 dBm at 0 dBm available. On the headroom bench at code 31
+  each drain swung from 0.51 to 2.30 V, the sg13_lv drain fell to 0.08 V at the
+  current peak and the cascode gate rose only to 1.69 V. More gate drive (less
+  gate damping and a stronger top segment) added 0.2 dB and cost Rollett K at
+  ff_cold (0.55). A grid of combiner loads added at most 0.1 dB. Fix: sg13_lv
+  720 um (3.75 um fingers) and coupling MIMs of 3.0 pF, which added 1.5 dB on the
+  same bench. The recorded attempts are in `runs/attempts/psat_slow.*`.
+- **The larger core made the amplifier potentially unstable again.** Rollett K fell
+  to 0.61 at ff_cold at code 31 near 2.0 GHz on the extracted core. Neutralising
+  MIMs of 12, 13 and 16 um instead of 14 um each made it worse (-0.97 to -0.27),
+  and a smaller interstage secondary too. Fix: about 0.16 kohm across the PA
+  gates and a 1.35 nH interstage secondary, which gave K of 1.66 and kept Psat
+  (1.26 in the final design, see below).
+- **VG_PA took 40 to 60 ns to settle after the full code step with the larger
+  core.** Probing the bias at ss_cold showed a 21 ns tail that VCAS and every
+  cascode gate share. A code step moves each cascode gate through its 3.0 pF
+  coupling MIM, and it recovers through its 2.2 kohm feed from VCAS, which hung
+  on 500 ohm with about 24 pF on it. The current of that recovery flows back
+  through the MIMs into VG_PA. Fix: 1.1 kohm feeds, VCAS from 0.16 kohm, a replica
+  of 3.75 um fingers like the PA device with the PA DAC's sources 1.5x wider,
+  and about 0.1 kohm between replica and VG_PA. The step then settles in
+  37 ns at ss_cold on the extracted core. A 0.6 kohm feed settled in 33 ns but
+  cost K (1.11 at ff_cold) and 0.4 dB at the top code at ss_hot, and a DAC 2.25x
+  wider slowed the reference's start-up at ss_cold to 1.17 us, past the 995 ns at
+  which pa_cal releases RSTN.
+- **A code step went negative at ss_hot.** With the DAC sources 1.5x wider, VG_PA
+  at code 16 came out 3 mV below code 15 at ss_hot, because at the low core
+  supply the MSB source has only about 0.15 V across it under its steering
+  switch. Code 16 then gave 0.02 dB less than code 15, where the driver's segment
+  edge added only 4% of current. Wider switches made it worse (6 mV). Fix: the
+  driver's segments are 40, 60, 100 and 160 uA, so the edges into codes 16 and 24
+  add 16% and 11%. The smallest step is then 0.11 dB (sign-off run), and Rollett
+  K at ff_cold, where the top codes now carry more driver current, is 1.26.
 
 ## Detectors, comparator and reference
 

@@ -1,9 +1,10 @@
 # Design-bench results
 
-Every figure here comes from a schematic simulation, printed by the make target named
-beside it and kept in `runs/` as `BENCH.CORNER.txt`. The design benches read
-`benches/design.toml`, which simulates every block from its schematic, so the drawn
-blocks' parasitics are not in these figures. The sign-off figures of the whole circuit,
+The figures here are printed by the make target named beside them and kept in `runs/`
+as `BENCH.CORNER.txt`. The design benches read `benches/design.toml`, which simulates
+every block from its schematic, so the drawn blocks' parasitics are not in their
+figures. Where a figure comes from the extracted power stage (sparam at the
+crossings, and some recorded attempts), its section says so. The sign-off figures of the whole circuit,
 with both drawn blocks extracted, are in the README.
 
 ## Detector pair
@@ -47,11 +48,13 @@ sign-off run (README). The records `runs/cmp_offset.tt.samples20.txt` and
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| VG_PA step (mV) | | 82.2 | 85.6 | 60.8 | 73.9 |
-| VG_PA up, down (ns) | 40 | 13.5, 16.6 | 16.1, 19.9 | 24.9, 30.0 | 11.5, 14.3 |
-| VG_DRV step (mV) | | 142.0 | 146.2 | 102.6 | 133.3 |
+| VG_PA step (mV) | | 80.1 | 80.8 | 59.2 | 72.1 |
+| VG_PA up, down (ns) | 40 | 24.5, 27.6 | 27.3, 31.3 | 32.0, 37.2 | 21.9, 24.5 |
+| VG_DRV step (mV) | | 161.1 | 162.7 | 116.2 | 151.4 |
 
-VG_DRV settles in 7 to 14 ns at every corner.
+VG_DRV settles in 7 to 14 ns at every corner. These runs take the schematic of the
+power stage. The slow part of the VG_PA step is the recovery of the cascode gates
+through their DC feeds (design notes).
 
 ## Gain against drive
 
@@ -61,8 +64,8 @@ at that corner in the sign-off run.
 
 | run | small-signal gain (dB) | greatest gain less small-signal gain up to -10 dBm (dB) |
 |---|---|---|
-| tt, code 14 | 25.1 | 1.5 |
-| ff_cold, code 9 | 23.9 | 3.4 |
+| tt, code 15 | 26.0 | 0.9 |
+| ff_cold, code 12 | 26.2 | 1.3 |
 
 ## Crossings
 
@@ -75,15 +78,88 @@ takes the schematics.
 
 | bench | ss_cold | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|
-| sparam: least Rollett K, codes 0 to 31 | 5.81 | 6.68 | 11.17 | 0.30 |
-| drivesweep at code 17: small-signal gain (dB) | 16.6 | 30.0 | 26.4 | 28.0 |
-| startup: reference settled (us) | 0.65 | 0.20 | 0.39 | 0.22 |
-| settle: slowest of VG_PA and VG_DRV (ns) | 30.0 | 11.0 | 12.6 | 20.6 |
+| sparam: least Rollett K, codes 0 to 31 | 11.00 | 4.79 | 6.42 | 3.17 |
+| drivesweep at code 17: small-signal gain (dB) | 19.1 | 29.2 | 27.0 | 27.8 |
+| startup: reference settled (us) | 0.86 | 0.33 | 0.54 | 0.35 |
+| settle: slowest of VG_PA and VG_DRV (ns) | 36.9 | 19.7 | 21.9 | 32.4 |
 | det: balance error (dB) | -0.013 | -0.016 | -0.018 | -0.010 |
 | cmp_offset: offset without mismatch (mV) | -0.002 | 0.002 | 0.002 | 0.002 |
 | cal: final code against the stand-in comparator | 11 | 11 | 11 | 11 |
 
-Every block works at every crossing. One row is missed there: with fast devices and slow
-passives the amplifier is potentially unstable at code 31 (K of 0.30 near 2.39 GHz),
-because the neutralising MIMs follow the MIM corner while the overlap capacitance that
-they cancel follows the devices. This case is listed in `signoff/pending`.
+Every block works at every crossing and no row is missed there. Before the power
+stage was enlarged, the amplifier was potentially unstable at code 31 with fast
+devices and slow passives (K of 0.30 near 2.39 GHz), because the neutralising MIMs
+follow the MIM corner while the overlap capacitance that they cancel follows the
+devices. That case is now kept as a row: `signoff/cavpa_crossings.toml` runs sparam
+at the four crossings in every sign-off run and holds K above 1 and |delta| below 1.
+
+## Recorded attempts
+
+An attempt at a missed row is a patch of the design, kept in `runs/attempts/` with its
+records, and run by `make attempt PATCH=... BENCH=... CORNER=...` on a copy of the
+committed tree. Each patch begins with its analysis. The figures below are from those
+records; the baselines are the same benches on the committed design at the time
+(`runs/headroom.*.txt`, `runs/crossings/`).
+
+### Psat at the slow corners and the top of the code range
+
+The three attempts below were made against the design of the previous sign-off run,
+on the headroom bench (schematic of every block, code 31, output at the calibration
+drive of -16 dBm and at 0 dBm available). Their records serve both psat_slow and
+code_range_top.
+
+| attempt | change | ss_hot, -16 / 0 dBm (dBm) | ss_cold, -16 / 0 dBm (dBm) | other |
+|---|---|---|---|---|
+| baseline | | 11.56 / 13.65 | 11.70 / 15.19 | |
+| psat_slow.1 | gate damping 0.25 to 0.5 kohm, driver's top segment 1.26x | 12.20 / 13.82 | 13.57 / 15.30 | K 0.55 at ff_cold (extracted core) |
+| psat_slow.2 | combiner secondary 2.0 nH with 0.6 pF, the best of a 4 by 2 grid | 11.64 / 13.76 | 11.70 / 15.26 | |
+| psat_slow.3 | sg13_lv 720 um, coupling MIMs twice the area | 13.11 / 15.12 | 13.95 / 16.48 | schematic only |
+
+Neither the gate drive nor the load line moves Psat at ss_hot by more than 0.2 dB,
+while the wider sg13_lv device and the stronger cascode coupling add 1.5 dB. The third
+change was taken into the design, drawn, and combined with more damping of the gate
+network to keep Rollett K above 1 (see the design notes). In the sign-off run Psat
+is then met at both slow corners, while code 31 still gives 11.9 dBm at ss_hot at the
+calibration drive, against 13.2 dBm.
+
+### Stability at fast devices with slow passives
+
+These three attempts were made against the design of the previous sign-off run. Each
+brings Rollett K at ff_passive_wcs above 1 with K above 1 at the four locked corners
+(sparam on the extracted core). The headroom figures are at ss_hot, code 31.
+
+| attempt | change | K at ff_passive_wcs | least K at the four corners | headroom at ss_hot, -16 / 0 dBm |
+|---|---|---|---|---|
+| baseline | | 0.30 | 1.93 | 11.56 / 13.65 |
+| crossing_stability.1 | neutralising MIMs 14 to 13.5 um | 2.34 | 1.30 | 11.50 / 13.66 |
+| crossing_stability.2 | 9.5 um MIM beside a 360 um sg13_hv device held off, gate damping 0.68 kohm | 4.21 | 3.07 | 11.54 / 13.74 |
+| crossing_stability.3 | 0.81 kohm across each combiner primary, gate damping 0.36 kohm | 1.49 | 3.67 | 11.18 / 13.14 |
+
+With everything else at ff_passive_wcs, taking only the four neutralising MIMs back to
+typical raises K to 3.1, while typical or bcs resistors leave it at 0.27, so the
+neutralisation over-compensates at the top of the MIM corner. The design that was
+taken for Psat (wider sg13_lv device, larger coupling MIMs, more gate damping) holds K
+at 3.17 at this crossing without any of these changes (see Crossings above).
+
+### The code law: largest step and output spread at code 16
+
+These three attempts were made against the design of the previous sign-off run
+(before the power stage above was enlarged). The spread is of the output at code 16
+at the calibration drive over tt, ss_hot, ss_cold and ff_cold. Headroom runs take the
+schematics; codesweep runs take the extracted power stage.
+
+| attempt | change | spread at code 16 (dB) | largest step (dB) | code 31 at ss_hot (dBm) |
+|---|---|---|---|---|
+| baseline | | 12.0 (headroom), 11.9 (codesweep) | 1.04 to 1.18 | 11.54 |
+| uncal_spread.1 | reference unit 60% constant-gm and 40% threshold-referenced; driver segment mirror under cascodes | 7.60 (headroom) | not run | not run |
+| code_step_max.1 | driver law 1.4x for every eight codes over (20 + code mod 8); PA pedestal of 1.15 mA with its slope on codes 24 to 31 | not run | 0.731 at ss_cold, 0.369 at ff_cold | not run |
+| code_step_max.2 | both of the above | 6.11 (headroom), 6.67 (codesweep) | 0.387, 0.388, 0.448, 0.382 (tt, ss_hot, ss_cold, ff_cold) | 11.19 |
+
+The constant-gm unit falls to 0.56x at ss_cold because its 1 um devices follow the
+mobility and the square of the resistor corner, while the gain of the 0.13 um RF
+devices follows neither. The driver's segment mirror, whose drains follow VDDC, read
+15% low at ss_cold and 15% high at ff_cold. code_step_max.2 meets both rows at the four
+corners on the previous power stage, with 0.002 dB of margin on the largest step (at
+ss_cold, right after the code 7 to 8 segment edge), and lowers the top code at ss_hot
+below the +11.2 dBm balance, so the loop runs to code 31 there. It has not yet been
+combined with the enlarged power stage, so both rows stay listed.
