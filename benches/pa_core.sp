@@ -49,7 +49,7 @@ linearize v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
 
 * OUTPUT POWER
 * Mean of v times i over the last 4 carrier periods. The cascode gates are
-* still settling there, which reads about 0.1 dB under the final value.
+* still settling there, so the figure reads slightly under the final value.
 let i1 = length(time)-1
 let i0 = i1-159
 let power = (v(d1p)-v(d1n))*i(vs1)+(v(d2p)-v(d2n))*i(vs2)

@@ -19,9 +19,9 @@ XI0N B0N B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * PA DAC
 * One LSB is about 4.5 reference units. Each bit is one device so that it takes
-* one mismatch draw. The fingers are 3u/0.5u, well under the reference's gate
-* area for the same width to length, because at 4u/1u the DAC's 2.7 pF on PB
-* held the reference's start-up at ss_cold to 1.3 us.
+* one mismatch draw. The fingers are 3u/0.5u, 1.5 times the width to length of
+* the reference's 4u/1u at under half its gate area, because at 4u/1u the DAC's
+* 2.7 pF on PB held the reference's start-up at ss_cold to 1.3 us.
 XP10 REP PB VDDC VDDC sg13_lv_pmos w=108u l=0.5u ng=36  ; pedestal of 12 LSB keeps code 0 in class AB at ff_cold
 XP4 S4 PB VDDC VDDC sg13_lv_pmos w=144u l=0.5u ng=48    ; 16 LSB
 XP3 S3 PB VDDC VDDC sg13_lv_pmos w=72u l=0.5u ng=24     ; 8 LSB

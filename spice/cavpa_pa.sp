@@ -1,7 +1,7 @@
 .subckt cavpa_pa GP GN D1P D1N D2P D2N VCAS VSS
 
 * UNIT 1
-XM1P X1P GP VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192     ; 3.75 um fingers, 1.5 dB more Psat at ss_hot than 2.5 um
+XM1P X1P GP VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192     ; 3.75 um fingers; with the 3.0 pF coupling, 1.5 dB more Psat at ss_hot
 XM1N X1N GN VSS VSS sg13_lv_nmos w=720u l=0.13u ng=192
 XM1PC D1P C1P X1P VSS sg13_hv_nmos w=960u l=0.45u ng=192   ; wider only adds charge on X1P and loses power
 XM1NC D1N C1N X1N VSS sg13_hv_nmos w=960u l=0.45u ng=192
