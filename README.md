@@ -150,28 +150,29 @@ schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 d
 
 ## Run time
 
-CI (`.ci/run` on a fresh clone of commit 2362049, 8 cores, empty HOME) took 35 minutes
-of wall time, most of it in `signoff run signoff/cavpa.toml` (33 minutes). Its figures
-are those of the run on 1bd7e14 above, to the last digit. The two analog
-configurations take about 40 s each. The CPU time of pa_cal was read from the process
-table every 20 s during that run, on a machine that ran nothing else. The other benches'
-times are from single runs while designing.
+CI (`.ci/run` on a fresh clone of commit 212f114, 8 cores, empty HOME, on a machine
+that ran nothing else) took 1786 s of wall time, 14 s under the 30-minute aim, most of
+it in `signoff run signoff/cavpa.toml` (1649 s for its benches). Its figures are those
+of the tables above, to the last digit. The crossing configuration takes about 20 s
+and the two analog configurations about 40 s each. Each run below had a core of its
+own in that CI run, so its time is read from its run folder (from the deck written to
+the log's last line).
 
-| bench | runs in CI | CPU a run | budget |
+| bench | runs in CI | time a run | budget |
 |---|---|---|---|
-| pa_cal | 4 corners | 28 (ss_cold) to 32 min (ff_cold) | 6 min |
-| codesweep | 4 corners | about 10 min | |
-| det_cal | 20 samples at tt | about 1 min | |
-| cmp_offset | 20 samples at tt | about 17 s | |
-| units | 20 samples at tt | about 8 s | |
-| settle | 4 corners and the planted fault's 4 | about 1 min | |
-| sparam | 4 corners | 3 s, and 10 s of Magic extraction | 1 min |
-| startup | 4 corners | 10 s | 1 min |
+| pa_cal | 4 corners | 1499 s (ss_cold) to 1638 s (ff_cold) | 6 min |
+| codesweep | 4 corners | 310 to 396 s | |
+| det_cal | 20 samples at tt | 68 to 72 s | |
+| cmp_offset | 20 samples at tt | 16 to 17 s | |
+| units | 20 samples at tt | 8 to 10 s | |
+| settle | 4 corners and the planted fault's 4 | 22 to 25 s | |
+| sparam | 4 corners | 1 to 2 s, and 10 s of Magic extraction | 1 min |
+| startup | 4 corners | 6 to 7 s | 1 min |
 
 pa_cal runs far over its budget. Its transient covers 2.05 us of the whole circuit at
-8 ps steps, with the larger power stage and driver, and ends with the drive sweep to
-0 dBm. The four corners of pa_cal set the length of the sign-off run, so CI misses the
-30-minute aim by about five minutes.
+8 ps steps and ends with the drive sweep to 0 dBm. The four corners of pa_cal run side
+by side and set the length of the sign-off run, so CI stays within its 30-minute aim
+only by a small margin.
 
 ## Layout of the repository
 
