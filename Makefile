@@ -39,7 +39,8 @@ signoff: logic extract
 # Each prints its figures at CORNER and keeps them under runs/, where the
 # results quoted in doc/ are taken from. AT sets bench parameters, such as
 # AT=code=25.
-RUN = $@.$(CORNER)$(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT))))
+AT_SUFFIX = $(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT))))
+RUN = $@.$(CORNER)$(AT_SUFFIX)
 RECORD = runs/$(RUN).txt
 comma := ,
 
@@ -57,7 +58,7 @@ $(DESIGN_BENCHES): logic
 # make attempt PATCH=runs/attempts/psat_slow.1.patch BENCH=headroom CORNER=ss_hot AT=code=31
 CONFIG ?= benches/design.toml
 ATTEMPT = $(basename $(notdir $(PATCH)))
-ATTEMPT_RUN = $(ATTEMPT).$(BENCH).$(CORNER)$(if $(AT),.$(subst =,,$(subst $(comma),_,$(AT))))
+ATTEMPT_RUN = $(ATTEMPT).$(BENCH).$(CORNER)$(AT_SUFFIX)
 ATTEMPT_COPY = build/attempt/$(ATTEMPT_RUN)
 
 attempt:
