@@ -6,7 +6,7 @@ cavpa closed-loop calibration and the rows at the calibrated code
 .param f0=2.44g
 .param drive=0.1002       $ open-circuit amplitude, -16 dBm available from 50 ohm
 .param small=0.006325     $ -40 dBm available
-.param tstep=1.8u         $ drive step, after the calibrated window
+.param tstep=1.3u         $ drive step, after the calibrated window
 
 * SUPPLIES
 Vpa vpa_source 0 PWL(0 0 100n {vdd})
@@ -18,21 +18,21 @@ Rcore vcore_source vddc 0.1
 * After the small-signal window the drive climbs from -30 to 0 dBm available in
 * eight levels of 22 ns, for Psat and P1dB at the calibrated code. pwl() carries
 * its last slope on past its last point, so the list ends on a flat segment.
-Bdrive rfsrc 0 V=(time < {tstep} ? {drive} : pwl(time, 0, {small}, 1.87u, {small}, 1.8701u, 0.0200,
-+ 1.892u, 0.0200, 1.8921u, 0.0632, 1.914u, 0.0632, 1.9141u, 0.1002, 1.936u, 0.1002, 1.9361u, 0.1589,
-+ 1.958u, 0.1589, 1.9581u, 0.2245, 1.98u, 0.2245, 1.9801u, 0.3170, 2.002u, 0.3170, 2.0021u, 0.4477,
-+ 2.024u, 0.4477, 2.0241u, 0.6325, 3u, 0.6325)) * sin(2 * pi * {f0} * time)
+Bdrive rfsrc 0 V=(time < {tstep} ? {drive} : pwl(time, 0, {small}, 1.37u, {small}, 1.3701u, 0.0200,
++ 1.392u, 0.0200, 1.3921u, 0.0632, 1.414u, 0.0632, 1.4141u, 0.1002, 1.436u, 0.1002, 1.4361u, 0.1589,
++ 1.458u, 0.1589, 1.4581u, 0.2245, 1.48u, 0.2245, 1.4801u, 0.3170, 1.502u, 0.3170, 1.5021u, 0.4477,
++ 1.524u, 0.4477, 1.5241u, 0.6325, 3u, 0.6325)) * sin(2 * pi * {f0} * time)
 Rdrive rfsrc rfin 50
 Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50
 
 * CLOCK AND RESET
 * Rising clock edges fall at 20 ns + k * 50 ns. RSTN rises 25 ns away from them,
-* after VG_PA has settled at every corner (0.7 us after VDDC at ss_cold).
+* after the bias has settled at every corner (to 0.5% by 250 ns at ss_cold).
 Vclk clk_source 0 PULSE(0 {vcore} 20n 200p 200p 24.8n 50n)
 Rclk clk_source clk_in 50
 Xclk_buffer clk clk_in vddc 0 sg13g2_buf_2
-Vrstn rstn_source 0 PWL(0 0 995n 0 995.2n {vcore})
+Vrstn rstn_source 0 PWL(0 0 495n 0 495.2n {vcore})
 Rrstn rstn_source rstn_in 50
 Xrstn_buffer rstn rstn_in vddc 0 sg13g2_buf_2
 
@@ -48,7 +48,7 @@ save v(xdut.xpa.x1p) v(xdut.xpa.x1n) v(xdut.xpa.x2p) v(xdut.xpa.x2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
 save v(xdut.xdet.dm) v(xdut.xdet.dr)
 option interp
-tran 8p 2.046u 0.85u 8p
+tran 8p 1.546u 0.35u 8p
 
 * WAVEFORMS FOR THE POST
 let rfout = v(rfout)

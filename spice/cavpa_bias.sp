@@ -39,18 +39,19 @@ XP0 S0 PB VDDC VDDC sg13_lv_pmos w=18u l=0.5u ng=6
 * PA DAC STEERING
 * Each bit current flows all the time, into the replica or into a dummy of it,
 * so a code change hardly moves the sources' drains. A bit reaches the replica
-* only through two switches in series, its own and T43N.
-XS2A U2 B2N S2 VDDC sg13_lv_pmos w=36u l=0.13u
-XS2C REP T43N U2 VDDC sg13_lv_pmos w=36u l=0.13u
-XS2B DUMP B2 S2 VDDC sg13_lv_pmos w=18u l=0.13u
+* through two switches in series, T43N and its own, and the node between them
+* always has a path, to the replica or to the dummy.
+XS2C U2 T43N S2 VDDC sg13_lv_pmos w=36u l=0.13u
+XS2A REP B2N U2 VDDC sg13_lv_pmos w=36u l=0.13u
+XS2B DUMP B2 U2 VDDC sg13_lv_pmos w=36u l=0.13u
 XS2D DUMP T43 S2 VDDC sg13_lv_pmos w=18u l=0.13u
-XS1A U1 B1N S1 VDDC sg13_lv_pmos w=18u l=0.13u
-XS1C REP T43N U1 VDDC sg13_lv_pmos w=18u l=0.13u
-XS1B DUMP B1 S1 VDDC sg13_lv_pmos w=9u l=0.13u
+XS1C U1 T43N S1 VDDC sg13_lv_pmos w=18u l=0.13u
+XS1A REP B1N U1 VDDC sg13_lv_pmos w=18u l=0.13u
+XS1B DUMP B1 U1 VDDC sg13_lv_pmos w=18u l=0.13u
 XS1D DUMP T43 S1 VDDC sg13_lv_pmos w=9u l=0.13u
-XS0A U0 B0N S0 VDDC sg13_lv_pmos w=9u l=0.13u
-XS0C REP T43N U0 VDDC sg13_lv_pmos w=9u l=0.13u
-XS0B DUMP B0 S0 VDDC sg13_lv_pmos w=4.5u l=0.13u
+XS0C U0 T43N S0 VDDC sg13_lv_pmos w=9u l=0.13u
+XS0A REP B0N U0 VDDC sg13_lv_pmos w=9u l=0.13u
+XS0B DUMP B0 U0 VDDC sg13_lv_pmos w=9u l=0.13u
 XS0D DUMP T43 S0 VDDC sg13_lv_pmos w=4.5u l=0.13u
 
 * PA GATE REPLICA
