@@ -9,8 +9,10 @@ follows its own side's drive through a MIM, so the cascode can pass the peak cur
 at the slow corner with its DC gate at VPA. A square-law detector on the output is
 compared with a matched replica driven by a reference tone, and a 20 MHz
 successive-approximation loop sets the 5-bit code. The code sets the driver's class-A
-current (about 1.5x for every eight codes) and the power stage's gate bias (a pedestal and a
-linear slope).
+current (about 1.4x for every eight codes) and the power stage's gate bias (a fixed
+pedestal, with a slope over the top eight codes). The reference unit is 60% constant-gm
+current and 40% the threshold voltage of an RF-length device over an rppd, so that the
+gain at a fixed code moves less over the corners.
 
 ```
  RFIN --[balun]-- INP/INN --[drv]-- GP/GN --+--[pa unit 1]-- D1P/D1N --+
@@ -19,7 +21,7 @@ linear slope).
  REFIN -------------------------------- tap --[det, replica]-- DETR           |
                              RFOUT ----- tap --[det, main]----- DETM <--------+
  DETM, DETR --[cmp]-- CMP --[cal, SAR]-- CODE[4:0] --[bias, 5-bit DAC]-- VG_PA, VG_DRV
- [ref, constant gm]--[bias]-- VCAS, VB_DET              CLK 20 MHz, RSTN --[cal]-- DONE
+ [ref, gm and Vth]--[bias]-- VCAS, VB_DET               CLK 20 MHz, RSTN --[cal]-- DONE
 ```
 
 ## Results
@@ -34,35 +36,35 @@ missed.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output power (dBm) | 10 to 12 | 10.39 | 11.10 | 10.98 | 11.16 |
-| code after calibration |  | 15 | 26 | 26 | 12 |
-| output power at the reset code (dBm) | printed | 11.26 | 7.43 | 3.07 | 13.13 |
-| small-signal gain at the calibrated code (dB) | at least 20 | 26.09 | 28.10 | 24.73 | 26.71 |
-| PAE at the calibrated output (%) | at least 12 | 13.93 | 14.24 | 17.23 | 16.02 |
-| DC power at the calibrated output (mW) | at most 100 at tt | 78.4 | 90.4 | 72.6 | 81.4 |
-| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.95 | 0.83 | 0.77 | 0.99 |
-| peak Vds, sg13_hv (V) | at most 3.3 | 1.34 | 1.47 | 1.40 | 1.33 |
-| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 6.11 | 7.22 | 11.00 | 1.26 |
+| calibrated output power (dBm) | 10 to 12 | 11.15 | 11.10 | 11.06 | 11.00 |
+| code after calibration |  | 17 | 29 | 20 | 8 |
+| output power at the reset code (dBm) | printed | 10.86 | 7.89 | 9.68 | 12.74 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 27.48 | 28.52 | 26.37 | 27.23 |
+| PAE at the calibrated output (%) | at least 12 | 14.77 | 14.04 | 16.95 | 14.26 |
+| DC power at the calibrated output (mW) | at most 100 at tt | 88.1 | 91.6 | 75.1 | 88.1 |
+| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.92 | 0.84 | 0.73 | 0.99 |
+| peak Vds, sg13_hv (V) | at most 3.3 | 1.43 | 1.51 | 1.45 | 1.38 |
+| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 9.05 | 7.77 | 4.73 | 1.54 |
 | greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
-| reference start-up (us) | at most 10 | 0.44 | 0.68 | 0.86 | 0.24 |
-| second harmonic, stretch (dBc) | at most -30 | -86.1 | -89.7 | -88.3 | -88.6 |
-| PAE at typical, stretch (%) | at least 20 | 13.93 |  |  |  |
+| reference start-up (us) | at most 10 | 0.00 | 0.00 | 0.02 | 0.00 |
+| second harmonic, stretch (dBc) | at most -30 | -88.4 | -90.2 | -89.1 | -88.2 |
+| PAE at typical, stretch (%) | at least 20 | 14.77 |  |  |  |
 
 The project's own rows hold the plan's budgets:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 16.81 | 14.62 | 16.21 | 18.18 |
-| P1dB at the calibrated code, transistors (dBm) | printed | 15.32 | 11.13 | 15.44 | 17.00 |
-| small-signal gain with margin (dB) | at least 22 | 26.09 | 28.10 | 24.73 | 26.71 |
-| expansion at the calibration drive (dB) | at most 4.3 | 0.32 | -0.98 | 2.26 | 0.47 |
-| output at code 31 (dBm) | at least 13.2 | 15.10 | 11.81 | 12.72 | 16.57 |
-| output at code 0 (dBm) | at most 9.2 | 1.27 | -2.47 | -8.06 | 4.03 |
-| output at code 16 (dBm) | printed | 11.16 | 7.63 | 4.66 | 13.05 |
-| largest code step (dB) | at most 0.45 | 0.92 | 0.90 | 1.30 | 0.82 |
-| smallest code step (dB) | at least 0 | 0.108 | 0.116 | 0.286 | 0.114 |
-| bias settling after the full code step (ns) | at most 40 | 27.3 | 31.0 | 36.9 | 24.2 |
-| VG_PA settled after VDDC (us) | at most 20 | 0.48 | 0.70 | 0.86 | 0.27 |
+| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 16.90 | 14.70 | 16.30 | 18.24 |
+| P1dB at the calibrated code, transistors (dBm) | printed | 14.14 | 9.78 | 14.89 | 14.96 |
+| small-signal gain with margin (dB) | at least 22 | 27.48 | 28.52 | 26.37 | 27.23 |
+| expansion at the calibration drive (dB) | at most 4.3 | -0.31 | -1.40 | 0.70 | -0.21 |
+| output at code 31 (dBm) | at least 13.2 | 14.39 | 11.42 | 13.87 | 15.78 |
+| output at code 0 (dBm) | at most 9.2 | 6.60 | 3.45 | 4.58 | 8.95 |
+| output at code 16 (dBm) | printed | 10.73 | 7.74 | 9.55 | 12.64 |
+| largest code step (dB) | at most 0.45 | 0.346 | 0.386 | 0.394 | 0.291 |
+| smallest code step (dB) | at least 0 | 0.143 | 0.108 | 0.157 | 0.123 |
+| bias settling after the full code step (ns) | at most 40 | 23.9 | 29.7 | 30.0 | 20.9 |
+| VG_PA settled after VDDC (us) | at most 20 | 0.00 | 0.00 | 0.02 | 0.00 |
 
 The mismatch rows hold over 20 fixed-seed samples at tt.
 
@@ -71,19 +73,21 @@ The mismatch rows hold over 20 fixed-seed samples at tt.
 | comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.48 to +2.06 |
 | calibration error of the detector pair and comparator (dB) | within 0.4 | -0.10 to +0.21 |
 | drain swing of unit 1 against unit 2 (dB) | within 0.5 | -0.03 to +0.02 |
-| second harmonic of the two units (dBc) | at most -30 | -87.3 to -57.5 |
-| output of the two units at a fixed gate drive (dBm) | at least 11 | 13.04 to 13.64 |
+| second harmonic of the two units (dBc) | at most -30 | -77.1 to -56.1 |
+| output of the two units at a fixed gate drive (dBm) | at least 11 | 13.86 to 14.14 |
 
 At the crossings of the specification's ranges (`signoff/cavpa_crossings.toml`: slow
 and cold, fast and hot at the low supplies, and passives against transistors) the
-least Rollett K is 3.17, at fast devices with wcs passives.
+least Rollett K is 4.73, at slow and cold (the `make crossings` records, which the
+crossing configuration repeats).
 
-Missed project rows: the top of the code range at ss_hot and ss_cold, and the largest
-code step at every corner. The loop still lands inside the window at both slow
-corners, because it reaches the balance below code 31. The output at code 16 spreads
-over 8.4 dB across the corners in the code sweep, and the output at the reset code in
-pa_cal over 10.1 dB, against the plan's 8 dB. The DC power at the calibrated output
-at ss_hot is 90.4 mW, over the plan's 85 mW budget; the locked DC-power row is at tt.
+Missed project row: the top of the code range at ss_hot (11.42 dBm at code 31 against
+13.2 dBm). The loop still lands inside the window there, at code 29, and four recorded
+attempts show the row out of reach with the five-bit law (`doc/results.md`). The
+output at code 16 spreads over 4.9 dB across the corners in the code sweep, and the
+output at the reset code in pa_cal over 4.9 dB, inside the plan's 8 dB. The DC power at
+the calibrated output is 91.6 mW at ss_hot and 88.1 mW at ff_cold, over the plan's
+85 mW budget; the locked DC-power row is at tt, where it is 88.1 mW against 100 mW.
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
@@ -91,11 +95,12 @@ findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
 ## Start-up
 
 RSTN must stay low for at least 20 us after VPA and VDDC are valid, with the drive and
-the reference tone present. The reference and VG_PA settle within 0.86 us at
-every corner (start-up bench above). With that rule the loop never calibrates against
-a bias that is still moving. The pa_cal bench itself releases RSTN at 995 ns to keep
-its run short. That is after VG_PA has settled at every corner, since VDDC reaches 90%
-at 90 ns there.
+the reference tone present. The reference and VG_PA settle within 0.02 us of VDDC
+reaching 90% at every corner (start-up bench above). With that rule the loop never
+calibrates against a bias that is still moving. The pa_cal bench itself releases RSTN
+at 495 ns to keep its run short. Its supplies ramp in 100 ns, and in a scratch deck of
+the reference and the bias block with those ramps (not kept) every bias node settled to
+0.5% by 250 ns at ss_cold and by 200 ns at the other corners.
 
 ## Use
 
@@ -150,29 +155,35 @@ schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 d
 
 ## Run time
 
-CI (`.ci/run` on a fresh clone of commit 212f114, 8 cores, empty HOME, on a machine
-that ran nothing else) took 1786 s of wall time, 14 s under the 30-minute aim, most of
-it in `signoff run signoff/cavpa.toml` (1649 s for its benches). Its figures are those
-of the tables above, to the last digit. The crossing configuration takes about 20 s
-and the two analog configurations about 40 s each. Each run below had a core of its
-own in that CI run, so its time is read from its run folder (from the deck written to
-the log's last line).
+The sign-off run behind the tables above (`signoff run signoff/cavpa.toml` in a working
+copy of this commit, 8 cores) took 1755 s for its benches. For its first 15 minutes it
+shared the machine with two crossing or settling simulations at a time, which inflates
+the shorter benches below. Each run had a core of its own, so its time is read from
+its run folder (from the deck written to the log's last line). CI's wall time for this
+commit is measured on a fresh clone after the commit, so it is not quoted here. CI of
+the previous design (commit 212f114, nothing else running) took 1786 s, of which
+1649 s were the sign-off run's benches. With the present pa_cal the sign-off run alone
+takes about 1760 s, so CI now takes about 31 minutes, over the 30-minute aim, because
+the four corners of pa_cal set the length of the run. The crossing configuration takes
+about 20 s and the two analog configurations about 40 s each.
 
 | bench | runs in CI | time a run | budget |
 |---|---|---|---|
-| pa_cal | 4 corners | 1499 s (ss_cold) to 1638 s (ff_cold) | 6 min |
-| codesweep | 4 corners | 310 to 396 s | |
-| det_cal | 20 samples at tt | 68 to 72 s | |
-| cmp_offset | 20 samples at tt | 16 to 17 s | |
-| units | 20 samples at tt | 8 to 10 s | |
-| settle | 4 corners and the planted fault's 4 | 22 to 25 s | |
-| sparam | 4 corners | 1 to 2 s, and 10 s of Magic extraction | 1 min |
-| startup | 4 corners | 6 to 7 s | 1 min |
+| pa_cal | 4 corners | 1618 s (tt) to 1741 s (ss_cold) | 6 min |
+| codesweep | 4 corners | 460 to 564 s | |
+| det_cal | 20 samples at tt | 73 to 125 s | |
+| cmp_offset | 20 samples at tt | 16 to 22 s | |
+| units | 20 samples at tt | 11 to 17 s | |
+| settle | 4 corners and the planted fault's 4 | 28 to 37 s | |
+| sparam | 4 corners | 3 s, and about 20 s with Magic's extraction | 1 min |
+| startup | 4 corners | 9 to 15 s | 1 min |
 
-pa_cal runs far over its budget. Its transient covers 2.05 us of the whole circuit at
-8 ps steps and ends with the drive sweep to 0 dBm. The four corners of pa_cal run side
-by side and set the length of the sign-off run, so CI stays within its 30-minute aim
-only by a small margin.
+pa_cal runs far over its budget. Its transient covers 1.55 us of the whole circuit at
+8 ps steps and ends with the drive sweep to 0 dBm. RSTN now rises at 495 ns instead
+of 995 ns, since the reference settles with the supply, but every time step costs more
+than before: the present reference and bias block add about 30 devices, and a 300 ns
+segment of pa_cal at tt took 179 s against 145 s with the previous reference and bias
+block (scratch runs with ngspice's rusage, not kept).
 
 ## Layout of the repository
 

@@ -111,7 +111,8 @@ target is named.
   MIMs of 12, 13 and 16 um instead of 14 um each made it worse (-0.97 to -0.27),
   and a smaller interstage secondary too. Fix: about 0.16 kohm across the PA
   gates and a 1.35 nH interstage secondary, which gave K of 1.66 and kept Psat
-  (1.26 in the final design, see below).
+  (1.26 after the segment change below, and 1.54 with the present reference and
+  code laws, sign-off run).
 - **VG_PA took 40 to 60 ns to settle after the full code step with the larger
   core.** Probing the bias at ss_cold showed a 21 ns tail that VCAS and every
   cascode gate share. A code step moves each cascode gate through its 3.0 pF
@@ -132,6 +133,43 @@ target is named.
   driver's segments are 40, 60, 100 and 160 uA, so the edges into codes 16 and 24
   add 16% and 11%. The smallest step is then 0.11 dB (sign-off run), and Rollett
   K at ff_cold, where the top codes now carry more driver current, is 1.26.
+
+- **The output at code 10000 spread 8.4 dB over the corners.** The constant-gm
+  unit fell to 0.56x at ss_cold (5.61 uA against 10.0 uA at tt, startup bench),
+  because its 1 um devices follow the mobility and the square of the rppd
+  corner while the gain of the 0.13 um RF devices follows neither. The driver's
+  segment mirror, whose drains followed VDDC, read 15% low at ss_cold and 15%
+  high at ff_cold. Fix: 40% of the unit is the Vgs of a 0.13 um device over a
+  44 kohm rppd, which holds it at 0.78x at ss_cold, and the segment fingers and
+  their reference sit under cascodes. The spread is then 4.9 dB (code sweep on
+  the extracted core).
+- **Every corner missed the 0.45 dB code step.** The PA copy's slope over all 32
+  codes and the driver's (16 + code mod 8) law with 1.5x segments put steps of
+  0.8 to 1.3 dB at the bottom of each range and at code 16. Fix: the driver
+  steps by (20 + code mod 8) / 20 inside 1.4x segments, and the PA copy is a
+  fixed pedestal with its slope on codes 24 to 31 only. The largest step is
+  then 0.39 dB at ss_cold, into code 25 where both copies move (sign-off run).
+- **With the gentler law the top code at ss_hot fell below the balance.** The
+  top-code driver current dropped from 518 to 302 uA, and code 31 gave
+  10.99 dBm at ss_hot, so the loop would have run to the end of the range.
+  Fix: the driver DAC's reference is 87 fingers instead of 100. Code 31 then
+  gives 11.42 dBm at ss_hot, and code 0 at ff_cold 8.95 dBm, 0.25 dB under the
+  bottom of the range. A steeper law (code_range_top.1) turned the step into
+  code 24 negative at ss_hot.
+- **NB had no load in the first cut of the new law.** The cascoded segment
+  mirror took its reference from PB. Fix: NB is now the reference's own
+  cascoded 2.5 uA finger, and the segment fingers take their gates from it.
+- **The PA steering left its middle nodes floating.** With a bit's own switch
+  first and T43N second, the node between them had no path when the bit was off
+  below code 24. Fix: T43N comes first, and the node goes to the replica or to
+  the dummy through the bit's pair of switches. The largest step at tt moved
+  from 0.336 to 0.346 dB.
+- **pa_cal timed out at 40 minutes.** The present reference and bias block add
+  about 30 devices, and each time step took about 20% longer, so the 2.05 us
+  transient no longer finished. Fix: RSTN rises at 495 ns instead of 995 ns,
+  since every bias node settles to 0.5% by 250 ns after pa_cal's 100 ns supply
+  ramps (scratch deck, not kept), and the transient is 1.55 us. pa_cal then
+  takes 1618 to 1741 s a corner.
 
 ## Detectors, comparator and reference
 
@@ -174,6 +212,9 @@ target is named.
   overdriven, which inflated the expansion that it printed. Both lists now end
   on a flat segment, and a row of the project's configuration checks that the
   top level of pa_cal's sweep is within 0.5 dB of 0 dBm.
+- **startup's VG_PA settling read as not measured.** With the threshold share
+  the reference settles within 20 ns of VDDC's 90% point, and signoff took
+  0.019 us for a figure in the wrong unit. The bench says that it prints in us.
 - **A second transient after `alter` stopped with "timestep too small".** Repeated
   transients from a fresh operating point failed at the start on the core supply
   branch. The code and drive sweeps are now one transient each, with the code counted

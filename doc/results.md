@@ -48,24 +48,22 @@ sign-off run (README). The records `runs/cmp_offset.tt.samples20.txt` and
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| VG_PA step (mV) | | 80.1 | 80.8 | 59.2 | 72.1 |
-| VG_PA up, down (ns) | 40 | 24.5, 27.6 | 27.3, 31.3 | 32.0, 37.2 | 21.9, 24.5 |
-| VG_DRV step (mV) | | 161.1 | 162.7 | 116.2 | 151.4 |
+| VG_PA step (mV) | | 23.5 | 22.5 | 18.4 | 21.9 |
+| VG_PA up, down (ns) | 40 | 23.5, 24.2 | 29.2, 29.9 | 29.6, 30.3 | 20.8, 21.1 |
+| VG_DRV step (mV) | | 116.7 | 121.3 | 99.3 | 109.3 |
 
-VG_DRV settles in 7 to 14 ns at every corner. These runs take the schematic of the
-power stage. The slow part of the VG_PA step is the recovery of the cascode gates
-through their DC feeds (design notes).
+VG_DRV settles in 11 to 19 ns at every corner. These runs take the schematic of the
+power stage. The VG_PA step is small, since the PA copy moves only on the top eight
+codes, and its slow part is the recovery of the cascode gates through their DC feeds
+(design notes).
 
 ## Gain against drive
 
 `make drivesweep CORNER=... AT=code=...` holds each of nine drive levels (-40 to
 -10 dBm available) for 40 ns at a fixed code, chosen as the code that the loop lands on
-at that corner in the sign-off run.
-
-| run | small-signal gain (dB) | greatest gain less small-signal gain up to -10 dBm (dB) |
-|---|---|---|
-| tt, code 15 | 26.0 | 0.9 |
-| ff_cold, code 12 | 26.2 | 1.3 |
+at that corner in the sign-off run. These runs were not repeated for the present
+reference and code laws, so their old records were removed. pa_cal prints the
+small-signal gain and the expansion at the calibrated code at every corner (README).
 
 ## Crossings
 
@@ -78,15 +76,17 @@ takes the schematics.
 
 | bench | ss_cold | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|
-| sparam: least Rollett K, codes 0 to 31 | 11.00 | 4.79 | 6.42 | 3.17 |
-| drivesweep at code 17: small-signal gain (dB) | 19.1 | 29.2 | 27.0 | 27.8 |
-| startup: reference settled (us) | 0.86 | 0.33 | 0.54 | 0.35 |
-| settle: slowest of VG_PA and VG_DRV (ns) | 36.9 | 19.7 | 21.9 | 32.4 |
+| sparam: least Rollett K, codes 0 to 31 | 4.73 | 6.68 | 7.72 | 5.85 |
+| drivesweep at code 17: small-signal gain (dB) | 25.2 | 27.5 | 27.9 | 26.7 |
+| startup: reference settled after VDDC's 90% point (us) | 0.02 | 0.00 | 0.00 | 0.00 |
+| settle: slowest of VG_PA and VG_DRV (ns) | 30.0 | 20.2 | 20.8 | 27.9 |
 | det: balance error (dB) | -0.013 | -0.016 | -0.018 | -0.010 |
 | cmp_offset: offset without mismatch (mV) | -0.002 | 0.002 | 0.002 | 0.002 |
 | cal: final code against the stand-in comparator | 11 | 11 | 11 | 11 |
 
-Every block works at every crossing and no row is missed there. Before the power
+Every block works at every crossing and no row is missed there. The det and
+cmp_offset records are from the design before the present reference and code laws,
+since neither bench contains the reference or the bias block. Before the power
 stage was enlarged, the amplifier was potentially unstable at code 31 with fast
 devices and slow passives (K of 0.30 near 2.39 GHz), because the neutralising MIMs
 follow the MIM corner while the overlap capacitance that they cancel follows the
@@ -98,8 +98,10 @@ at the four crossings in every sign-off run and holds K above 1 and |delta| belo
 An attempt at a missed row is a patch of the design, kept in `runs/attempts/` with its
 records, and run by `make attempt PATCH=... BENCH=... CORNER=...` on a copy of the
 committed tree. Each patch begins with its analysis. The figures below are from those
-records; the baselines are the same benches on the committed design at the time
-(`runs/headroom.*.txt`, `runs/crossings/`).
+records; the baselines are the same benches on the design committed at the time
+(the records `runs/headroom.*.txt` and `runs/crossings/` of that commit). The headroom
+records now in `runs/` are from the design before the present reference and code
+laws, and were not repeated.
 
 ### Psat at the slow corners and the top of the code range
 
@@ -118,9 +120,27 @@ code_range_top.
 Neither the gate drive nor the load line moves Psat at ss_hot by more than 0.2 dB,
 while the wider sg13_lv device and the stronger cascode coupling add 1.5 dB. The third
 change was taken into the design, drawn, and combined with more damping of the gate
-network to keep Rollett K above 1 (see the design notes). In the sign-off run Psat
-is then met at both slow corners, while code 31 still gives 11.9 dBm at ss_hot at the
-calibration drive, against 13.2 dBm.
+network to keep Rollett K above 1 (see the design notes). In the sign-off run that
+followed, Psat was met at both slow corners, while code 31 still gave 11.8 dBm at ss_hot
+at the calibration drive, against 13.2 dBm.
+
+A fourth attempt, code_range_top.1, was made on the law of the present design
+(code sweep on the extracted core). Since code 0 at ff_cold is held 0.25 dB under the
+bottom of the range, the top at ss_hot can only rise with steeper steps. It steps the
+driver copy by (18 + code mod 8) / 18 inside 1.45x segments.
+
+| run | code 31 at ss_hot (dBm) | code 0 at ff_cold (dBm) | largest step (dB) | smallest step (dB) |
+|---|---|---|---|---|
+| design before the PA steering was rebuilt (codesweep, four corners) | 11.42 | 8.95 | 0.378 (ss_cold) | 0.119 (ss_hot) |
+| code_range_top.1 (ss_hot, ss_cold, ff_cold) | 11.65 | 8.97 | 0.411 (ss_cold) | -0.075 (ss_hot, into code 24) |
+
+The steeper law gains 0.23 dB at the top at ss_hot and turns the step into code 24
+negative there, where the top segment's driver current meets the low core supply.
+Scaled until its largest step at ss_cold (0.378 dB) reaches the 0.45 dB that code_step_max
+allows, the present law would give about 9.5 dB of range at ss_hot above a code 0 of
+3.45 dBm, so code 31 would reach about 12.9 dBm, still short of 13.2 dBm and with no
+margin on the step. code_range_top at ss_hot therefore stays unmet, and the
+configuration names these four records as the attempts that show it out of reach.
 
 ### Stability at fast devices with slow passives
 
@@ -139,7 +159,8 @@ With everything else at ff_passive_wcs, taking only the four neutralising MIMs b
 typical raises K to 3.1, while typical or bcs resistors leave it at 0.27, so the
 neutralisation over-compensates at the top of the MIM corner. The design that was
 taken for Psat (wider sg13_lv device, larger coupling MIMs, more gate damping) holds K
-at 3.17 at this crossing without any of these changes (see Crossings above).
+at 3.17 at this crossing without any of these changes, and the present design at 5.85
+(see Crossings above).
 
 ### The code law: largest step and output spread at code 16
 
@@ -158,8 +179,20 @@ schematics; codesweep runs take the extracted power stage.
 The constant-gm unit falls to 0.56x at ss_cold because its 1 um devices follow the
 mobility and the square of the resistor corner, while the gain of the 0.13 um RF
 devices follows neither. The driver's segment mirror, whose drains follow VDDC, read
-15% low at ss_cold and 15% high at ff_cold. code_step_max.2 meets both rows at the four
+15% low at ss_cold and 15% high at ff_cold. code_step_max.2 met both rows at the four
 corners on the previous power stage, with 0.002 dB of margin on the largest step (at
-ss_cold, right after the code 7 to 8 segment edge), and lowers the top code at ss_hot
-below the +11.2 dBm balance, so the loop runs to code 31 there. It has not yet been
-combined with the enlarged power stage, so both rows stay listed.
+ss_cold, right after the code 7 to 8 segment edge), and lowered the top code at ss_hot
+below the +11.2 dBm balance. It is now in the design, combined with the enlarged power
+stage, with the driver currents raised 1.15x to bring the top at ss_hot back over the
+balance (design notes). The code sweep on the extracted core then gives:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| code 0 (dBm) | 6.60 | 3.45 | 4.58 | 8.95 |
+| code 16 (dBm) | 10.73 | 7.74 | 9.55 | 12.64 |
+| code 31 (dBm) | 14.39 | 11.42 | 13.87 | 15.78 |
+| largest step (dB) | 0.346 | 0.386 | 0.394 | 0.291 |
+| smallest step (dB) | 0.143 | 0.108 | 0.157 | 0.123 |
+
+These are the sign-off run's figures (README), where code 16 spreads over 4.9 dB. The
+largest step is into code 25 at tt, ss_hot and ss_cold, where the PA copy's slope begins.
