@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 DESIGN_BENCHES := detpair cmp cal codesweep drivesweep headroom settle cmp_offset det_cal units
 
-.PHONY: all logic pa_cal test pytest logic-test signoff $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
+.PHONY: all logic pa_cal model agree logic-bench flow test pytest logic-test signoff $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
 
 all: pa_cal
 
@@ -15,6 +15,16 @@ logic:
 # WHOLE CIRCUIT AT ONE CORNER
 pa_cal: logic
 	$(SIGNOFF) sim signoff/cavpa.toml pa_cal --corner $(CORNER)
+
+# MODEL AND LOGIC AT ONE CORNER
+model agree: logic
+	$(SIGNOFF) sim signoff/cavpa.toml $@ --corner $(CORNER)
+
+logic-bench:
+	bash model/run_logic.sh
+
+flow:
+	bash rtl/flow/run_flow.sh
 
 # WHAT CI RUNS
 test: logic pytest logic-test signoff

@@ -42,10 +42,10 @@ save v(inp) v(inn) v(out) v(vddc) i(vidd)
 * read 20 ns after the third strobe, so the earlier strobes' kickback is in
 * the decision. OUT is high while INP - INN lies below the threshold. The search
 * starts with both ends checked and stops at 5 uV.
-let lower = -10m
-let upper = 10m
+let lower = -40m
+let upper = 40m
 let trial = lower
-let trials = 14
+let trials = 16
 let k = 0
 let decisions = vector(2)
 let idd_ua = 0
