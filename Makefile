@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 DESIGN_BENCHES := detpair cmp cal codesweep drivesweep headroom settle cmp_offset det_cal units
 
-.PHONY: all logic pa_cal model agree logic-bench flow test pytest logic-test signoff $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
+.PHONY: all logic pa_cal model agree logic-bench flow datasheet test pytest logic-test signoff $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
 
 all: pa_cal
 
@@ -25,6 +25,14 @@ logic-bench:
 
 flow:
 	bash rtl/flow/run_flow.sh
+
+# DATASHEET
+# The curves and the table of rows are made from the last make signoff in this
+# working copy; DATASHEET_RUN names that run in the datasheet.
+DATASHEET_RUN ?= make signoff in a working copy
+datasheet:
+	python3 doc/plots.py
+	python3 doc/tables.py --run "$(DATASHEET_RUN)"
 
 # WHAT CI RUNS
 test: logic pytest logic-test signoff

@@ -8,7 +8,8 @@ and the test or run that covers it. A second review of the plan added R11 and
 R12. The review of the first circuit added R13 to R15, the review of the revised
 plan R16 to R20, the review of the coupled cascode gates of the power stage
 R21 to R25, and the review of the partly threshold-referenced reference unit and
-the new code laws R26 to R31. "Run" means that the covering run was made and its result is in the README
+the new code laws R26 to R31. R32 to R35 are findings of the model and logic work,
+each shown by a run before it was fixed or accepted. "Run" means that the covering run was made and its result is in the README
 (sign-off benches) or in ``doc/results.md`` (design benches). "To come" means that
 the covering test is not built or not yet run.
 
@@ -291,3 +292,39 @@ the covering test is not built or not yet run.
        The step into code 25 is the largest at tt, ss_hot and ss_cold.
      - codesweep at four corners (run: largest step 0.394 dB at ss_cold, into
        code 25). A mismatch run of the code sweep is to come.
+   * - R32
+     - Each comparator strobe kicks DETM and DETR by about 60 mV in common mode,
+       and with RFOUT stepped alone the two detectors recover at different rates,
+       so square-law fits made that way are 2 to 5 mV off, about 0.1 dB of balance.
+     - Costs margin
+     - The model's detector deck steps RFOUT and REFIN together and reads both
+       outputs in the same window before the strobe, so the residuals cancel.
+     - model at four corners and agree at four corners (run: see README).
+   * - R33
+     - Between tabulated codes the model weights by VG_DRV, but at ss_hot the PA
+       slope's step from code 27 to 28 is 0.76 mV against about 3.7 mV for its
+       neighbours, so the model's law differs from the transistors' near code 28.
+     - Costs margin
+     - None. The model lands one code above the transistors there (30 against 29),
+       and the agreement stays within the row.
+     - agree at ss_hot (run: see README).
+   * - R34
+     - A comparator whose preamp loads differ by a quarter trips near 10 mV, beyond
+       the 10 mV span of the offset bench, which then gave no figure and could not
+       show the fault.
+     - Blocks the planted circuit fault
+     - The offset bench searches 40 mV either side. The planted fault
+       cmp_load_length is caught by cmp_offset, and it moves the model's landing
+       at tt from code 17 (11.00 dBm) to code 18 (11.25 dBm).
+     - cmp_offset with the fault at 20 samples; model at tt on a patched copy
+       (run: 3 sigma of -12.8 mV under the fault; the model run is a scratch run, not
+       kept).
+   * - R35
+     - At ss_hot the loop lands with the power stage in compression, so the output
+       1 dB compression point at the calibrated code is 10.1 dBm on the model and
+       9.8 dBm in pa_cal's drive sweep, under the specification's 12 dBm.
+     - Blocks op1db at ss_hot
+     - None yet. The cause is the one behind code_range_top at ss_hot, which four
+       recorded attempts show out of reach. op1db is listed as missed with no
+       recorded attempt.
+     - model and pa_cal at ss_hot (run: see README).

@@ -108,8 +108,7 @@ def plot_drive(spec, out):
 
 
 # CALIBRATION TRANSIENT
-def plot_calibration(spec, out):
-    path = spec / "pa_cal" / "tt" / "pa_cal.dat"
+def plot_calibration(path, out):
     if not path.is_file():
         fail(f"{path}: no such file; run make signoff first")
     columns = read_wrdata(path)
@@ -141,12 +140,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The datasheet's curves from the last signoff run.")
     parser.add_argument("--spec", default="build/signoff/cavpa/spec",
                         help="the spec folder of signoff run signoff/cavpa.toml")
+    parser.add_argument("--calibration", help="pa_cal's wrdata file at tt "
+                        "(default: the one in --spec)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     spec, out = Path(args.spec), Path(args.out)
+    calibration = Path(args.calibration or spec / "pa_cal" / "tt" / "pa_cal.dat")
     plot_code(spec, out / "pout_vs_code.png")
     plot_drive(spec, out / "pout_vs_drive.png")
-    plot_calibration(spec, out / "calibration_tt.png")
+    plot_calibration(calibration, out / "calibration_tt.png")
     return 0
 
 

@@ -26,13 +26,14 @@ gain at a fixed code moves less over the corners.
 
 ## Results
 
-The figures below come from `signoff run signoff/cavpa.toml` on the tree of this
-commit, made in a working copy before it was committed (the run that CI repeats on a
-fresh clone), with cavpa_pa and cavpa_det simulated from their extracted layouts and
-every other block from its schematic. Every locked row on the transistors is met at
-all four corners. The rows on the real-number model, the logic's own benches and its
-flow are not built yet, and stand in `signoff/pending` with the project rows that are
-missed.
+The transistor figures below come from `signoff run signoff/cavpa.toml` in a working
+copy of commit ecc9608, with cavpa_pa and cavpa_det simulated from their extracted
+layouts and every other block from its schematic. No circuit has changed since. The
+figures of the model, the agreement, the logic and its flow, and of the mismatch run
+come from CI on a fresh clone of commit e87fb67, in which every other bench repeated
+these figures but pa_cal ran past its 40-minute limit at every corner (see Run time);
+its limit is now 75 minutes. Every locked row on the transistors is met at all four
+corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -66,6 +67,30 @@ The project's own rows hold the plan's budgets:
 | bias settling after the full code step (ns) | at most 40 | 23.9 | 29.7 | 30.0 | 20.9 |
 | VG_PA settled after VDDC (us) | at most 20 | 0.00 | 0.00 | 0.02 | 0.00 |
 
+The rows on the model, the logic and its flow (CI of e87fb67). Model figures come from
+the real-number model with parameters from that run's block simulations.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| calibrated output on the model (dBm) | printed | 11.00 | 11.18 | 11.15 | 11.14 |
+| code after calibration, model | | 17 | 30 | 21 | 9 |
+| output 1 dB compression point, model (dBm) | at least 12 | 14.54 | 10.13 | 15.11 | 15.34 |
+| model against the transistors' closed loop (dB) | at most 0.5 | 0.150 | 0.076 | 0.089 | 0.141 |
+| calibrated output of the transistors' loop in agree (dBm) | | 11.15 | 11.10 | 11.06 | 11.00 |
+
+| row | limit | result |
+|---|---|---|
+| calibrated output on the model, 20 mismatch samples at tt (dBm) | 10 to 12 | 10.95 to 11.43 (codes 13 to 21) |
+| failed checks of the logic's bench around the model | 0 | 0 (3262 checks) |
+| unknown outputs after reset in Icarus | 0 | 0 (3509 readings) |
+| routing and antenna violations of the routed SAR | 0 | 0 |
+| worst setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.588 |
+| worst setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 0.189 |
+
+op1db is missed at ss_hot, where the loop lands with the power stage near compression
+(pa_cal's drive sweep on the transistors reads 9.78 dBm there). It stands in
+`signoff/pending` with no recorded attempt yet.
+
 The mismatch rows hold over 20 fixed-seed samples at tt.
 
 | row | limit | result |
@@ -92,6 +117,35 @@ the calibrated output is 91.6 mW at ss_hot and 88.1 mW at ff_cold, over the plan
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
 
+## Model and calibration logic
+
+The real-number model (`model/`, SystemVerilog run in Icarus) holds the output against
+drive and code, the two detectors as square laws with their taps and the 50 ohm
+reference, and the comparator's offset, around the unchanged SAR RTL. Its parameters
+come from block simulations that the model bench makes at its own corner or mismatch
+sample through the netlist that signoff gives it (`cavpa_meas/model_params.py`, decks
+in `benches/model/`):
+
+- the RF path at codes 0, 8, 16, 24 and 31, with the drive stepped from -40 to 0 dBm
+  in 5 ns levels (a mismatch sample holds only the calibration drive, since only the
+  calibrated output is judged there);
+- VG_DRV and VG_PA at every code, which set the weight between tabulated codes;
+- the detector pair with its real bias, RFOUT and REFIN stepped together, fitted to
+  square laws;
+- the comparator's threshold by bisection.
+
+The agreement bench runs pa_cal's closed loop on the transistors up to the calibrated
+window and then the model at the same corner. The logic's own bench
+(`tests/logic/logic_tb.sv`) drives the SAR through the four corners' laws
+(`tests/cases/model_*.par`, generated from a code-sweep run by
+`tests/cases/make_model_cases.py`), with balances mid-step and beyond both ends,
+comparator offsets and resets at 15 clock phases. The reset test
+(`tests/logic/reset_x_tb.sv`) counts every unknown on CODE and DONE after reset. The
+flow script (`rtl/flow/run_flow.sh`) reads the RTL with slang, routes it on the
+kit's stock flow with CORNERS slow and fast, and times each corner alone with a 5%
+derate. RSTN's assertion is asynchronous and its release is synchronised, so it is
+held to a 5 ns bound rather than timed as data.
+
 ## Start-up
 
 RSTN must stay low for at least 20 us after VPA and VDDC are valid, with the drive and
@@ -114,6 +168,12 @@ the reference and the bias block with those ramps (not kept) every bias node set
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
 | `make attempt PATCH=... BENCH=... CORNER=...` | applies a recorded attempt's patch to a copy of the committed tree, runs one bench there and keeps the record under `runs/attempts/` |
 
+| `make model CORNER=...` | runs the model bench at one corner and its 20 mismatch samples: the block simulations that set the model's parameters, then the real-number model with the SAR in Icarus |
+| `make agree CORNER=...` | runs the transistors' closed loop and the model at one corner and prints their difference |
+| `make logic-bench` | runs the logic's self-checking bench around the model and its reset test in Icarus |
+| `make flow` | takes the SAR through the kit's OpenROAD flow (`rtl/flow/`) into `build/flow/` and prints its violations and slacks |
+| `make datasheet` | redraws the datasheet's curves and its table of rows from the last `make signoff` (needs matplotlib, `pip install -e .[plots]`) |
+
 `make CORNER=ss_hot pa_cal` runs the whole circuit at another corner. The design benches
 (`make detpair`, `cmp`, `cmp_offset`, `det_cal`, `cal`, `codesweep`, `drivesweep`,
 `headroom`, `settle`, `units`) print their figures and keep them under `runs/`.
@@ -123,8 +183,9 @@ under `build/` with numpy, scikit-rf, klayout and pytest) and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this design flow.
+The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command of this design flow.
 `signoff run` judges every row of `signoff/cavpa.limits.toml` and of the project's own
 rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI
@@ -155,35 +216,37 @@ schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 d
 
 ## Run time
 
-The sign-off run behind the tables above (`signoff run signoff/cavpa.toml` in a working
-copy of this commit, 8 cores) took 1755 s for its benches. For its first 15 minutes it
-shared the machine with two crossing or settling simulations at a time, which inflates
-the shorter benches below. Each run had a core of its own, so its time is read from
-its run folder (from the deck written to the log's last line). CI's wall time for this
-commit is measured on a fresh clone after the commit, so it is not quoted here. CI of
-the previous design (commit 212f114, nothing else running) took 1786 s, of which
-1649 s were the sign-off run's benches. With the present pa_cal the sign-off run alone
-takes about 1760 s, so CI now takes about 31 minutes, over the 30-minute aim, because
-the four corners of pa_cal set the length of the run. The crossing configuration takes
-about 20 s and the two analog configurations about 40 s each.
+CI takes about 70 minutes, over the 30-minute aim, because eight whole-circuit
+transients share the 8 cores: pa_cal's four corners and the agreement bench's four
+closed loops. pa_cal takes 27 to 29 minutes a corner on an otherwise idle machine (CI
+of commit ecc9608), and the agreement bench took 38 to 43 minutes a corner beside the
+others. In CI on a fresh clone of
+commit e87fb67 (nothing else running) the sign-off of `signoff/cavpa.toml` took 3974 s,
+with pa_cal stopped at its former 40-minute limit at every corner; with pa_cal
+finishing, the agreement bench's loops remain the longest runs, so the estimate of
+about 70 minutes for the whole of CI is not yet measured. The crossing configuration
+takes about 20 s and the two analog configurations about 40 s each.
 
-| bench | runs in CI | time a run | budget |
+| bench | runs in CI | wall time a run in CI of e87fb67 | budget |
 |---|---|---|---|
-| pa_cal | 4 corners | 1618 s (tt) to 1741 s (ss_cold) | 6 min |
-| codesweep | 4 corners | 460 to 564 s | |
-| det_cal | 20 samples at tt | 73 to 125 s | |
-| cmp_offset | 20 samples at tt | 16 to 22 s | |
-| units | 20 samples at tt | 11 to 17 s | |
-| settle | 4 corners and the planted fault's 4 | 28 to 37 s | |
-| sparam | 4 corners | 3 s, and about 20 s with Magic's extraction | 1 min |
-| startup | 4 corners | 9 to 15 s | 1 min |
+| pa_cal | 4 corners | over 2400 s (stopped); 1618 to 1741 s alone | 6 min |
+| agree | 4 corners | 2299 to 2560 s | 8 min |
+| codesweep | 4 corners | 855 to 1059 s | |
+| model | 4 corners and 20 samples at tt | 96 to 462 s | 2 min |
+| det_cal | 20 samples at tt | 132 to 165 s | |
+| flow | once | 92 s | 5 min |
+| settle | 4 corners and the planted fault's 4 | 64 to 72 s | |
+| cmp_offset | 20 samples at tt and the planted fault's 20 | 33 to 45 s | |
+| sparam | 4 corners | 5 to 38 s | 1 min |
+| units | 20 samples at tt | 19 to 26 s | |
+| startup | 4 corners | 14 to 17 s | 1 min |
+| logic | once | 5 s | 1 min |
 
-pa_cal runs far over its budget. Its transient covers 1.55 us of the whole circuit at
-8 ps steps and ends with the drive sweep to 0 dBm. RSTN now rises at 495 ns instead
-of 995 ns, since the reference settles with the supply, but every time step costs more
-than before: the present reference and bias block add about 30 devices, and a 300 ns
-segment of pa_cal at tt took 179 s against 145 s with the previous reference and bias
-block (scratch runs with ngspice's rusage, not kept).
+These are wall times of single-threaded runs on a fully loaded machine, read from
+each run folder's first and last file, so they exceed the CPU time of a run alone.
+pa_cal and the agreement bench's loop cover 1.55 us and 1.15 us of the whole circuit
+at 8 ps steps, and the model bench's corner runs simulate the RF path for 13 drive
+levels at five codes.
 
 ## Layout of the repository
 

@@ -220,6 +220,32 @@ target is named.
   branch. The code and drive sweeps are now one transient each, with the code counted
   by pulse sources and the drive stepped by a piecewise-linear envelope.
 
+- **The comparator offset bench could not measure a slipped load.** Its search
+  spanned 10 mV either side, and a preamp load drawn at 104 um for 140 um puts the
+  threshold near 10 mV, so most samples ended with "OUT stays low" and no figure. The
+  search now spans 40 mV either side in 16 trials, which keeps its 5 uV resolution.
+- **pa_cal timed out beside the agreement bench.** pa_cal takes 27 to 29 minutes a
+  corner on an otherwise idle machine. In a clean-clone CI run its four corners ran
+  beside the agreement bench's four whole-circuit loops, every core carried a
+  whole-circuit transient, and pa_cal passed its 40-minute limit at every corner
+  (an earlier CI run that shared the machine with three other simulations did the
+  same). Both benches now have a 75-minute limit, and CI is estimated at about 70 minutes.
+
+## Model
+
+- **The comparator's kickback skewed the detector fits.** Each strobe moves DETM and
+  DETR by about 60 mV in common mode, and they recover over about 25 ns at rates that
+  differ when their levels are far apart. With RFOUT stepped alone the square-law fits
+  were 2 to 5 mV off. The detector deck now steps RFOUT and REFIN together (-1.5, 0 and
+  +1.5 dB), and the fits' residuals are then equal on both detectors and cancel.
+- **A sampled tone read 0.2% low.** The phasor of a tone sampled at 40 points a period
+  reads slightly low, so the RF table scales each level by the source's set amplitude
+  over its own reading on the same points.
+- **The model lands one code above the transistors at three corners.** From the
+  fitted laws the balance sits about 0.06 dB above 1.148 V at tt, so the model stops
+  one code higher at ss_hot, ss_cold and ff_cold. The difference stays under 0.15 dB,
+  inside the 0.5 dB of model_agreement, and is not corrected.
+
 ## Calibration logic
 
 - **vlnggen named its output `.so`.** It takes the library name from the first source
