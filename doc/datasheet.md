@@ -39,10 +39,9 @@ The temperature range is -40 to 85 C.
 - The balance sits at 1.148 V amplitude on RFOUT (+11.2 dBm into 50 ohm), set by the
   5:29 tap ratio between the main and replica detectors and the 0.2 V reference.
 
-![Output and code during the calibration at tt](calibration_tt.png)
-
-The calibration transient is pa_cal at tt (`make pa_cal`, run in a working copy of
-commit e87fb67 with the 75-minute limit).
+The curve of the calibration transient (`doc/plots.py` draws it from pa_cal's
+waveforms at tt) is not drawn yet, because no pa_cal run finished with the present
+benches before this was written.
 
 ## Curves
 
