@@ -8,6 +8,9 @@ cavpa closed-loop calibration and the rows at the calibrated code
 .param small=0.006325     $ -40 dBm available
 .param tstep=1.3u         $ drive step, after the calibrated window
 
+* KLU takes a tenth off every time point of this circuit.
+.option klu
+
 * SUPPLIES
 Vpa vpa_source 0 PWL(0 0 100n {vdd})
 Rpa vpa_source vpa 0.05
@@ -48,6 +51,13 @@ save v(xdut.xpa.x1p) v(xdut.xpa.x1n) v(xdut.xpa.x2p) v(xdut.xpa.x2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
 save v(xdut.xdet.dm) v(xdut.xdet.dr)
 option interp
+
+* ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, which
+* more than doubled the time points here. With trtol at 7 the 8 ps limit sets
+* every step, and gear's numerical damping then took 0.14 dB off the tanks'
+* output, so this run integrates with trap, which has none.
+set xtrtol=7
+option method=trap
 tran 8p 1.546u 0.35u 8p
 
 * WAVEFORMS FOR THE POST
@@ -81,6 +91,7 @@ let vds_hv_pa_2n = v(xdut.d2n) - v(xdut.xpa.x2n)
 set wr_vecnames
 set wr_singlescale
 wrdata pa_cal.dat rfout rfsrc rstn done code4 code3 code2 code1 code0 vpa ipa vcore icore vds_lv_drv_p vds_lv_drv_n vds_lv_pa_1p vds_lv_pa_1n vds_lv_pa_2p vds_lv_pa_2n vds_lv_det_m vds_lv_det_r vds_hv_drv_p vds_hv_drv_n vds_hv_pa_1p vds_hv_pa_1n vds_hv_pa_2p vds_hv_pa_2n
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -231,6 +231,40 @@ target is named.
   (an earlier CI run that shared the machine with three other simulations did the
   same). Both benches now have a 75-minute limit, and CI is estimated at about 70 minutes.
 
+- **pa_cal spent its time on time points that the XSPICE bridges forced.** Profiled
+  at tt over the first 300 ns of its deck, on one core of an idle machine (scratch decks
+  from the run's own netlist, not kept): 932 equations, 64,911 accepted and 22,519
+  rejected time points, 2.9 Newton iterations a point, and 222 s of CPU, 89% of it in
+  device evaluation, 6% in factoring and 2% in truncation-error control. ngspice lowers
+  trtol from 7 to 1 in any circuit with XSPICE devices (here the bridges and d_cosim of
+  the calibration logic), and the truncation error of the carrier then held the step
+  near 4.4 ps over the whole carrier period (3.8 ps at the extremes of the gate swing,
+  where the power stage turns on and off), well under the 8 ps limit. No single node
+  holds it: the step varies by about 10% over the period. Raising the limit to 16 ps
+  changed nothing (224 s). With `set xtrtol=7` the 8 ps limit sets every step (37,818
+  accepted against a floor of 37,500, 440 rejected) and the window took 107 s, and KLU
+  took it to 97 s. The written columns (75 MB a corner) cost under 1 s to write and the
+  post reads them in 1 s. The calibration logic's events (about 60 clock edges and
+  11 output changes a run) add under 1% of the time points.
+- **At a fixed 8 ps step gear took 0.14 dB off the output.** Gear's numerical damping
+  of the 2.44 GHz tanks grows with the step, and with trtol at 7 the calibrated output
+  at tt read 11.012 dBm against 11.149 dBm, while Psat, which the stage's saturation
+  sets, stayed within 0.002 dB. In a convergence study over 40 periods at 200 ns (the
+  reset code, scratch decks) the output at the calibration drive read 10.566 dBm with the
+  old settings, 10.431 dBm with gear at 8 ps, 10.560 dBm with trap at 8 ps and about
+  10.596 dBm converged (gear at 2 ps and trap at 4 ps agree within 0.005 dB); at
+  -40 dBm of drive the same four read -13.211, not run, -13.180 and about -13.133 dBm.
+  The old settings were 0.03 dB low at the calibration drive and 0.08 dB low at -40 dBm,
+  because the truncation-error control lets a small signal take longer steps, so their
+  small-signal gain read about 0.05 dB low. Fix: pa_cal integrates with trap at the
+  8 ps limit, which reads 0.04 to 0.05 dB low at both levels. Against the old settings
+  the calibrated output moves by -0.023 to +0.004 dB at the four corners, the gain at
+  -40 dBm by +0.045 to +0.055 dB, and P1dB, read from a slowly compressing curve against
+  that gain, by -0.04 to -0.22 dB. Every code is the same, PAE moves by at most 0.07
+  percentage point and the peak Vds by at most 0.002 V, and the second harmonic, near
+  the numerical floor at -88 to -90 dBc, by up to 1.1 dB (`runs/pa_cal_speed.txt`).
+  pa_cal now takes about 9 CPU-minutes a corner, down from 24 to 27.
+
 ## Model
 
 - **The comparator's kickback skewed the detector fits.** Each strobe moves DETM and
