@@ -9,9 +9,11 @@ R12. The review of the first circuit added R13 to R15, the review of the revised
 plan R16 to R20, the review of the coupled cascode gates of the power stage
 R21 to R25, and the review of the partly threshold-referenced reference unit and
 the new code laws R26 to R31. R32 to R35 are findings of the model and logic work,
-each shown by a run before it was fixed or accepted. "Run" means that the covering run was made and its result is in the README
-(sign-off benches) or in ``doc/results.md`` (design benches). "To come" means that
-the covering test is not built or not yet run.
+each shown by a run before it was fixed or accepted. The review of the drawn core
+added R36 to R42, and the review of the plan revised for it R43 to R47. "Run" means
+that the covering run was made and its result is in the README (sign-off benches)
+or in ``doc/results.md`` (design benches). "Open" means that the fix is not built
+yet, with the reason.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,8 @@ the covering test is not built or not yet run.
      - The driver and the DAC are biased from the reference unit, 60% constant-gm
        and 40% threshold-referenced (R27), the PA copy sits on a fixed pedestal, and the model takes gain against code.
      - startup at every corner (run, at most 0.02 us after VDDC reaches 90%). codesweep at every
-       corner in ``signoff run`` (run, see R14). model_agreement (to come).
+       corner in ``signoff run`` (run, see R14). model_agreement at every corner
+       (run: see README).
    * - R4
      - One 5 ns pole leaves 7 to 9 mV of carrier on each detector output, and
        since 2.44 GHz / 20 MHz is exactly 122 the strobe sees the same 19 mV
@@ -95,16 +98,16 @@ the covering test is not built or not yet run.
        window placed after DONE.
      - Logic testbench releasing reset at 11 phases of the clock, ``make -C
        rtl test`` (run, 61 checks pass). pa_cal (run). RSTN constrained in the
-       flow (to come).
+       flow, whose rows flow_slack_slow and flow_slack_fast are met (run: see README).
    * - R9
      - Twenty-four model runs with 12-level drive sweeps, plus repeated closed
        loops, came to 160 to 200 CPU-minutes.
      - Costs the 30-minute aim
      - signoff runs on all 8 cores, each bench has a CPU budget, and the model
        takes compression from one ramped transient at no more than 5 codes.
-     - CI time and each bench's CPU time in the README (run for the benches
-       that exist: pa_cal takes 27 to 29 CPU-minutes against its 6; the model
-       and agree benches to come).
+     - CI time and each bench's CPU time in the README, from a clean-clone CI
+       run (run). See R42 and R47 for what brought the sign-off back within
+       200 CPU-minutes.
    * - R10
      - With k = 0.75 from each primary to the secondary, the combiner's
        coupling matrix is positive semi-definite only if the primaries couple
@@ -229,8 +232,9 @@ the covering test is not built or not yet run.
        Psat at the change's own bias.
      - Blocks op1db at the slow corners
      - P1dB is read directly from the drive sweep after calibration.
-     - pa_cal prints op1db_dbm at every corner (run: 9.8 dBm at ss_hot, where the loop lands in compression, and 14.1 to 15.0 dBm at the other corners). The model's op1db
-       row is to come.
+     - pa_cal prints op1db_dbm at every corner (run: see README). The model's
+       op1db row at every corner (run: met at tt, ss_cold and ff_cold; missed at
+       ss_hot, where the loop lands in compression, R35 and R37).
    * - R25
      - Wiring next to the drain straps adds 0.16 pF per side to the gate load.
      - Minor
@@ -291,7 +295,9 @@ the covering test is not built or not yet run.
      - The segment fingers are 2u/2u (the same current density, half the sigma).
        The step into code 25 is the largest at tt, ss_hot and ss_cold.
      - codesweep at four corners (run: largest step 0.394 dB at ss_cold, into
-       code 25). A mismatch run of the code sweep is to come.
+       code 25). A mismatch run of the code sweep is not run: it is not in CI,
+       and no make target repeats it yet, so this finding's mismatch half stays
+       open.
    * - R32
      - Each comparator strobe kicks DETM and DETR by about 60 mV in common mode,
        and with RFOUT stepped alone the two detectors recover at different rates,
@@ -328,3 +334,119 @@ the covering test is not built or not yet run.
        recorded attempts show out of reach. op1db is listed as missed with no
        recorded attempt.
      - model and pa_cal at ss_hot (run: see README).
+   * - R36
+     - The sign-off simulates the core with each device's 192 fingers merged into
+       one ``ng=192`` instance, which carries sg13_hv's 35 ohm gate resistance once
+       and a fraction of sg13_lv's fringe capacitance. On Magic's finger-by-finger
+       netlist of the same layout the least Rollett K is -7.4 at tt, -9.8 at
+       ss_cold and -0.52 at ff_cold, with abs(S22) up to 1.57 near 2.2 to 2.4 GHz.
+     - Blocks stability_k
+     - Open: the power stage is to be designed and signed off on a view that
+       counts each finger as drawn (finger width, ``ng=1``, ``m`` fingers), with
+       damping of its own. That redesign follows the sign-off speed work, whose
+       faster benches it uses.
+     - Open. To be covered by sparam on that view at every corner and crossing,
+       a kick test of the common and odd modes, and Magic's own netlist at tt and
+       ff_cold once, recorded.
+   * - R37
+     - At ss_hot, code 29, the sg13_lv drain of the power stage falls from 0.37 V
+       at rest to 0.12 V at the current peak under a cascode gate at VPA, so the
+       stage compresses near +10 dBm and the loop lands in compression.
+     - Blocks op1db at ss_hot
+     - Open: headroom for the sg13_lv drain at the peak (the PA cascode gate on
+       its own net from an sg13_hv replica, R44) in the power-stage redesign.
+     - Open. op1db at ss_hot stays in ``signoff/pending`` (run: see README). To be
+       covered by pa_cal's drive sweep, op1db and a row on the sg13_lv drain at the
+       current peak.
+   * - R38
+     - The interstage transformer's whole windings couple 4 x 0.65 / 3 = 0.867, not
+       0.75, so the RF figures rest on less leakage inductance than the plan allows.
+     - Costs margin
+     - Open: cross terms of 0.5625 and the interstage retuned, with the power
+       stage, whose neutralisation is tuned against this loop.
+     - Open. To be covered by a pytest that computes each transformer's
+       whole-winding coupling from its netlist.
+   * - R39
+     - Both closed loops end on the last code below the same balance, so
+       model_agreement passes whatever the model's gain table says, while op1db
+       rests on that table alone, whose 5 ns levels were not checked for settling.
+       At tt and code 17 the model's P1dB was 14.54 dBm against pa_cal's 14.14 dBm.
+     - op1db unverified
+     - The agreement bench also forces the model to the transistors' code and
+       compares the output at the calibration drive and P1dB there with a short
+       drive sweep on the transistors in the same run. Each level of the model's
+       RF table is checked for drift, and a level that has not settled fails the
+       run.
+     - The project rows model_fixed_code_pout and model_fixed_code_op1db at every
+       corner (run: see README).
+   * - R40
+     - Code 31 at ss_hot gives 11.42 dBm, 0.22 dB above the balance, against about
+       1 dB of gain spread from mismatch at a fixed code.
+     - Blocks pout_cal with mismatch at ss_hot
+     - Open: the range fix of R37 in the power-stage redesign, and the model's
+       mismatch run repeated at ss_hot.
+     - Open. code_range_top at ss_hot stays out of reach with four records (run:
+       see README). To be covered by the code sweep at ss_hot and a recorded
+       mismatch run of the model there.
+   * - R41
+     - The start-up transient ended at 20 us and read VG_PA's final value as the
+       mean of its last 2 us, so the 20 us row could not fail.
+     - A row that can't fail
+     - The start-up bench runs to 40 us and takes the final values of the
+       reference current and VG_PA from a window after the limit, with a drift
+       check against an earlier window.
+     - startup and startup_vg_pa at every corner (run: see README), and a recorded
+       attempt with a deliberately slowed VG_PA that fails startup_vg_pa (run:
+       ``runs/attempts/``).
+   * - R42
+     - pa_cal took 24 to 27 CPU-minutes a corner (the first circuit about 9), and
+       CI took about 70 minutes with pa_cal's limit raised to 75 minutes.
+     - Costs margin
+     - Profiled: ngspice lowered trtol to 1 beside the XSPICE bridges, and the
+       carrier's truncation error then held the step near 4.4 ps with a quarter of
+       the steps rejected. pa_cal keeps trtol at 7 and integrates with trap at its
+       8 ps limit, with KLU (``doc/design_notes.md``, Benches).
+     - pa_cal at four corners before and after (run: 24 to 27 CPU-minutes before,
+       about 9 after, ``runs/pa_cal_speed.txt``), and the README's run-time table
+       from a clean-clone CI run (run).
+   * - R43
+     - With the cascode gate on a solid AC ground only the sg13_lv gate-drain
+       capacitance times its drain's small swing remains, about 0.04 pF, so
+       neutralising MIMs matched to the whole capacitance overcompensate by 0.26 to
+       0.36 pF.
+     - Blocks stability_k
+     - Open: neutralisation matched to the chosen topology and tuned for the least
+       abs(S12) at 2.44 GHz finger by finger, in the power-stage redesign.
+     - Open. To be covered by sparam finger by finger at every corner and crossing.
+   * - R44
+     - A fixed lift of the cascode gate must lie between about 0.16 V (0.2 V on
+       the sg13_lv drain at ss_hot) and 0.21 V (1.2 V peak on the sg13_lv drain at
+       ff_cold and 1.6 V), and VCAS is shared with the driver and tied to VPA.
+     - Blocks vds_lv_peak or op1db at ss_hot
+     - Open: the PA cascode gate on its own net from an sg13_hv replica at the peak
+       current density, reviewed at both corners before design work.
+     - Open. To be covered by vds_lv_peak at ff_cold and the headroom row at ss_hot.
+   * - R45
+     - At the lowest landing (+10.35 dBm) 95 mW of DC power gives 11.4% PAE.
+     - Blocks pae
+     - At most 90 mW at every corner, part of the power-stage redesign. Today
+       ss_hot reads 91.6 mW at code 29.
+     - pae and the DC power printed at every corner (run: see README); the 90 mW
+       bound is open with the power stage.
+   * - R46
+     - A kick figure read from raw drains with the kick's own spike in its first
+       window can pass a 2.3 GHz mode that grows threefold by 30 ns.
+     - A row that can pass wrongly
+     - Open: the kick bench forms the differential, common and odd modes from the
+       four drains, removes the slow settling, and compares 40 to 50 ns with 2 to
+       12 ns and 22 to 32 ns. It comes with the power-stage redesign.
+     - Open. To be covered by the kick rows.
+   * - R47
+     - Benches share no results, so the agreement bench keeps its own loop and
+       gains a drive sweep, and the model's table levels grow from 5 ns to about
+       16 to 20 ns. An estimate gave about 220 CPU-minutes for the sign-off.
+     - Costs margin
+     - The agreement bench's loop starts from the settled bias and releases RSTN
+       early, its drive sweep is short, and pa_cal takes about a third of its
+       former CPU time (R42).
+     - The README's run-time table from a clean-clone CI run (run: see README).
