@@ -1,24 +1,48 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
+.DELETE_ON_ERROR:
 
 SIGNOFF := signoff
 CORNER ?= tt
 DESIGN_BENCHES := detpair cmp cal codesweep drivesweep headroom settle cmp_offset det_cal units
 
-.PHONY: all logic pa_cal model agree logic-bench flow datasheet test pytest logic-test signoff $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
+.PHONY: all setup logic pa_cal model agree logic-bench flow datasheet test pytest logic-test signoff runtime $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
 
 all: pa_cal
+
+# PYTHON ENVIRONMENT
+# Every recipe, and every bench that signoff starts from here, finds the
+# environment's python3 first. No pip cache, so that an empty HOME is enough.
+VENV ?= build/venv
+VENV_READY := $(VENV)/.installed
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+
+$(VENV_READY): pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test,layout]'
+	touch $@
+
+# SET-UP
+# The environment, the logic for d_cosim, both layouts and the merged
+# extraction of the core, each made once.
+GDS := build/layout/cavpa_det.gds build/layout/cavpa_pa.gds
+MERGED := build/extracted/cavpa_pa_merged.spice
+
+setup: $(VENV_READY) logic $(GDS) $(MERGED)
 
 logic:
 	$(MAKE) -C rtl
 
 # WHOLE CIRCUIT AT ONE CORNER
-pa_cal: logic
-	$(SIGNOFF) sim signoff/cavpa.toml pa_cal --corner $(CORNER)
+pa_cal: setup
+	$(SIGNOFF) sim signoff/cavpa.toml pa_cal --corner $(CORNER) --out build/sim/pa_cal.$(CORNER)
 
 # MODEL AND LOGIC AT ONE CORNER
-model agree: logic
-	$(SIGNOFF) sim signoff/cavpa.toml $@ --corner $(CORNER)
+model agree: setup
+	$(SIGNOFF) sim signoff/cavpa.toml $@ --corner $(CORNER) --out build/sim/$@.$(CORNER)
 
 logic-bench:
 	bash model/run_logic.sh
@@ -30,14 +54,14 @@ flow:
 # The curves and the table of rows are made from the last make signoff in this
 # working copy; DATASHEET_RUN names that run in the datasheet.
 DATASHEET_RUN ?= make signoff in a working copy
-datasheet:
+datasheet: $(VENV_READY)
 	python3 doc/plots.py
 	python3 doc/tables.py --run "$(DATASHEET_RUN)"
 
 # WHAT CI RUNS
-test: logic pytest logic-test signoff
+test: setup pytest logic-test signoff
 
-pytest:
+pytest: $(VENV_READY)
 	python3 -m pytest -q tests
 
 logic-test:
@@ -47,11 +71,17 @@ logic-test:
 # the verdict, and any failing verdict fails the target.
 CONFIGS := $(wildcard signoff/*.toml)
 
-signoff: logic extract
+signoff: setup
 	@status=0; for config in $(filter-out signoff/cavpa.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=$$?; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# RUN TIME
+# ngspice CPU time of every bench run left under build/signoff by the last
+# sign-off.
+runtime:
+	python3 doc/runtime.py build/signoff
 
 # DESIGN BENCHES
 # Each prints its figures at CORNER and keeps them under runs/, where the
@@ -62,7 +92,7 @@ RUN = $@.$(CORNER)$(AT_SUFFIX)
 RECORD = runs/$(RUN).txt
 comma := ,
 
-$(DESIGN_BENCHES): logic
+$(DESIGN_BENCHES): $(VENV_READY) logic
 	mkdir -p runs
 	echo "# Written by make $@ CORNER=$(CORNER)$(if $(AT), AT=$(AT))" > $(RECORD)
 	$(SIGNOFF) sim benches/design.toml $@ --corner $(CORNER) $(if $(AT),--at $(AT)) --out build/design/$(RUN) | tee -a $(RECORD)
@@ -79,12 +109,15 @@ ATTEMPT = $(basename $(notdir $(PATCH)))
 ATTEMPT_RUN = $(ATTEMPT).$(BENCH).$(CORNER)$(AT_SUFFIX)
 ATTEMPT_COPY = build/attempt/$(ATTEMPT_RUN)
 
-attempt:
+# The copy uses this working copy's environment, which it must never rebuild.
+ATTEMPT_VENV = VENV=$(abspath $(VENV)) -o $(abspath $(VENV_READY))
+
+attempt: $(VENV_READY)
 	test -f "$(PATCH)" && test -n "$(BENCH)"
 	rm -rf $(ATTEMPT_COPY) && mkdir -p $(ATTEMPT_COPY) runs/attempts
 	git archive HEAD | tar -x -C $(ATTEMPT_COPY)
 	patch -d $(ATTEMPT_COPY) -p1 < $(PATCH)
-	$(if $(filter-out benches/design.toml,$(CONFIG)),$(MAKE) -C $(ATTEMPT_COPY) extract > $(ATTEMPT_COPY).extract.log 2>&1)
+	$(if $(filter-out benches/design.toml,$(CONFIG)),$(MAKE) -C $(ATTEMPT_COPY) $(ATTEMPT_VENV) extract > $(ATTEMPT_COPY).extract.log 2>&1)
 	echo "# Written by make attempt PATCH=$(PATCH) BENCH=$(BENCH) CORNER=$(CORNER)$(if $(AT), AT=$(AT))$(if $(filter-out benches/design.toml,$(CONFIG)), CONFIG=$(CONFIG)) on commit $$(git rev-parse --short HEAD)" > runs/attempts/$(ATTEMPT_RUN).txt
 	cd $(ATTEMPT_COPY) && $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) --out ../$(ATTEMPT_RUN).out | tee -a $(CURDIR)/runs/attempts/$(ATTEMPT_RUN).txt
 
@@ -97,7 +130,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: $(CROSSING_RUNS)
 
-runs/crossings/%.txt: logic FORCE
+runs/crossings/%.txt: setup FORCE
 	mkdir -p runs/crossings
 	echo "# Written by make crossings" > $@
 	$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* | tee -a $@
@@ -109,20 +142,22 @@ FORCE:
 # generators.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cavpa_det.tcl > cavpa_det.log 2>&1
-	python3 layout/finish_gds.py build/layout/cavpa_det_magic.gds build/layout/cavpa_det.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cavpa_pa.tcl > cavpa_pa.log 2>&1
-	python3 layout/finish_gds.py build/layout/cavpa_pa_magic.gds build/layout/cavpa_pa.gds
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py | $(VENV_READY)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1
+	python3 layout/finish_gds.py build/layout/$*_magic.gds $@
 
 # Magic extracts the core finger by finger. The fingers are merged back into
 # the kit's multi-finger devices, which simulate about ten times faster.
-extract: layout
-	$(SIGNOFF) extract layout/extract.toml cavpa_pa
-	python3 layout/merge_fingers.py build/extracted/cavpa_pa.spice build/extracted/cavpa_pa_merged.spice
+extract: $(MERGED)
 
-layout-png: layout
+$(MERGED): build/layout/cavpa_pa.gds layout/extract.toml layout/merge_fingers.py | $(VENV_READY)
+	$(SIGNOFF) extract layout/extract.toml cavpa_pa
+	python3 layout/merge_fingers.py build/extracted/cavpa_pa.spice $@
+
+layout-png: $(GDS)
 	python3 layout/snapshot.py build/layout/cavpa_det.gds doc/cavpa_det_layout.png
 	python3 layout/snapshot.py build/layout/cavpa_pa.gds doc/cavpa_pa_layout.png 1800x220
 
