@@ -160,32 +160,48 @@ the reference and the bias block with those ramps (not kept) every bias node set
 
 | command | what it does |
 |---|---|
-| `make` | builds the calibration logic and runs the whole circuit at typical (`pa_cal`), printing its figures |
-| `make test` | what CI runs: the logic build, the measurement tests, the logic testbenches, the layouts and their extraction, and `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make` | sets up what is missing (see `make setup`), then runs the whole circuit at typical (`pa_cal`) into `build/sim/pa_cal.tt` and prints its figures |
+| `make setup` | makes the Python environment `build/venv` (numpy, scikit-rf, klayout, pytest and this project, installed editable), the calibration logic for d_cosim, both layouts and the merged extraction of cavpa_pa; each step runs once and again only when its sources change |
+| `make test` | what CI runs: the set-up, the measurement tests, the logic testbenches, and `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make runtime` | prints the run-time table of the last `make test` or `make signoff` from the run folders under `build/signoff/` (see Run time) |
+| `make clean` | removes `build/`, the environment included |
 | `make layout` | draws cavpa_det and cavpa_pa with Magic into `build/layout/` |
 | `make extract` | extracts cavpa_pa with Magic and merges each device's fingers back for simulation |
 | `make layout-png` | redraws the two layout pictures in `doc/` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
 | `make attempt PATCH=... BENCH=... CORNER=...` | applies a recorded attempt's patch to a copy of the committed tree, runs one bench there and keeps the record under `runs/attempts/` |
-
 | `make model CORNER=...` | runs the model bench at one corner and its 20 mismatch samples: the block simulations that set the model's parameters, then the real-number model with the SAR in Icarus |
 | `make agree CORNER=...` | runs the transistors' closed loop and the model at one corner and prints their difference |
 | `make logic-bench` | runs the logic's self-checking bench around the model and its reset test in Icarus |
 | `make flow` | takes the SAR through the kit's OpenROAD flow (`rtl/flow/`) into `build/flow/` and prints its violations and slacks |
-| `make datasheet` | redraws the datasheet's curves and its table of rows from the last `make signoff` (needs matplotlib, `pip install -e .[plots]`) |
+| `make datasheet` | redraws the datasheet's curves and its table of rows from the last `make signoff` (needs matplotlib, `build/venv/bin/pip install -e '.[plots]'`) |
 
-`make CORNER=ss_hot pa_cal` runs the whole circuit at another corner. The design benches
-(`make detpair`, `cmp`, `cmp_offset`, `det_cal`, `cal`, `codesweep`, `drivesweep`,
-`headroom`, `settle`, `units`) print their figures and keep them under `runs/`.
+Every recipe runs with `build/venv/bin` at the head of `PATH`, so the benches that
+signoff starts (`python3 -m cavpa_meas...`) use the same environment. pip keeps no
+cache, and an empty `HOME` is enough. A failed set-up step stops make.
 
-`.ci/run` installs what the project needs (Debian packages, a Python virtual environment
-under `build/` with numpy, scikit-rf, klayout and pytest) and calls `make test`.
+`make CORNER=ss_hot pa_cal` runs the whole circuit at another corner. `make`, `model`
+and `agree` write under `build/sim/`, so they leave the last sign-off's folders under
+`build/signoff/` alone. The design benches (`make detpair`, `cmp`, `cmp_offset`,
+`det_cal`, `cal`, `codesweep`, `drivesweep`, `headroom`, `settle`, `units`) print their
+figures and keep them under `runs/`.
+
+`.ci/run` installs the Debian packages that a clean machine lacks, checks that the tools
+below are there, and calls `make test`. At the end it prints the CPU time of all that
+`make test` ran and the run-time table, whatever the verdict.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic,
-OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this design flow.
+Beyond make, Python 3.11 and PyPI for the first set-up, a new machine needs:
+
+- ngspice 45 with XSPICE (d_cosim and vlnggen)
+- Verilator, for the logic that ngspice loads
+- Icarus Verilog, for the logic testbenches and the model
+- Magic, for the layouts and their extraction
+- the IHP SG13G2 PDK under `$PDK_ROOT`
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout
+- `signoff`, the sign-off command of this design flow
+
 `signoff run` judges every row of `signoff/cavpa.limits.toml` and of the project's own
 rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI
@@ -247,6 +263,29 @@ each run folder's first and last file, so they exceed the CPU time of a run alon
 pa_cal and the agreement bench's loop cover 1.55 us and 1.15 us of the whole circuit
 at 8 ps steps, and the model bench's corner runs simulate the RF path for 13 drive
 levels at five codes.
+
+### How the table is made
+
+`make runtime` (`doc/runtime.py`) reads the run folders that `signoff run` leaves under
+`build/signoff/`, one for each bench, corner and mismatch sample, and those of each
+planted fault's rerun. Every ngspice deck ends its control section with `rusage time`,
+which logs "Total analysis time (seconds)", the CPU time of that run. A command bench
+that runs ngspice itself prints one line "ngspice CPU time (seconds)" with the sum over
+its ngspice runs, and only that line counts for its folder. The table has a row for each
+configuration and bench:
+
+| configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
+|---|---|---|---|---|---|
+
+It ends with the total CPU minutes of ngspice. A run folder with no CPU line is named as
+having no CPU record, and the total is then marked incomplete. A garbled or repeated CPU
+line stops the script with an error. The logic bench (Icarus) and the flow (OpenROAD) run
+no ngspice and are listed with the wall time of their folder. CI prints the CPU time of
+the whole of `make test` (user and system, from GNU time) before the table, which also
+covers the set-up, DRC, LVS and extraction that the table leaves out.
+
+The figures above are wall times from earlier CI runs, and the table will replace them
+after the next clean-clone CI run.
 
 ## Layout of the repository
 
