@@ -100,9 +100,9 @@ $(DESIGN_BENCHES): $(VENV_READY) logic
 # ATTEMPTS
 # An attempt at a missed row is a patch of the design and one bench at one
 # corner. The patch is applied to a copy of the committed tree under build/,
-# whose layout is drawn and extracted afresh for a configuration that
-# simulates the drawn blocks from their extraction, and the record under
-# runs/attempts/ names the patch, the commit and the bench.
+# whose logic is built afresh, and its layout drawn and extracted for a
+# configuration that simulates the drawn blocks from their extraction. The
+# record under runs/attempts/ names the patch, the commit and the bench.
 # make attempt PATCH=runs/attempts/psat_slow.1.patch BENCH=headroom CORNER=ss_hot AT=code=31
 CONFIG ?= benches/design.toml
 ATTEMPT = $(basename $(notdir $(PATCH)))
@@ -117,7 +117,7 @@ attempt: $(VENV_READY)
 	rm -rf $(ATTEMPT_COPY) && mkdir -p $(ATTEMPT_COPY) runs/attempts
 	git archive HEAD | tar -x -C $(ATTEMPT_COPY)
 	patch -d $(ATTEMPT_COPY) -p1 < $(PATCH)
-	$(if $(filter-out benches/design.toml,$(CONFIG)),$(MAKE) -C $(ATTEMPT_COPY) $(ATTEMPT_VENV) extract > $(ATTEMPT_COPY).extract.log 2>&1)
+	$(MAKE) -C $(ATTEMPT_COPY) $(ATTEMPT_VENV) logic $(if $(filter-out benches/design.toml,$(CONFIG)),layout extract) > $(ATTEMPT_COPY).setup.log 2>&1
 	echo "# Written by make attempt PATCH=$(PATCH) BENCH=$(BENCH) CORNER=$(CORNER)$(if $(AT), AT=$(AT))$(if $(filter-out benches/design.toml,$(CONFIG)), CONFIG=$(CONFIG)) on commit $$(git rev-parse --short HEAD)" > runs/attempts/$(ATTEMPT_RUN).txt
 	cd $(ATTEMPT_COPY) && $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) --out ../$(ATTEMPT_RUN).out | tee -a $(CURDIR)/runs/attempts/$(ATTEMPT_RUN).txt
 
