@@ -5,8 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-DECK_CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=(.*)$")
-COMMAND_CPU = re.compile(r"^\s*ngspice CPU time \(seconds\)\s*=(.*)$")
+CPU = re.compile(r"^\s*ngspice CPU time \(seconds\)\s*=(.*)$")
 
 # Benches that simulate nothing in ngspice, with the tool that they run
 NOT_NGSPICE = {"logic": "Icarus", "flow": "OpenROAD"}
@@ -61,19 +60,19 @@ def run_cpu(folder):
 
     if command_log.is_file():
         # A command bench prints its line to its output, or else into its own log.
-        # Its ngspice logs may hold analysis times too, which its line already sums.
-        found = records(command_log, COMMAND_CPU)
+        # The ngspice logs of its own decks carry no such line, so nothing counts twice.
+        found = records(command_log, CPU)
         if found:
             return one_record(command_log, found)
         for log in sorted(folder.glob("*.log")):
             if log != command_log:
-                found = records(log, COMMAND_CPU)
+                found = records(log, CPU)
                 if found:
                     return one_record(log, found)
         return None
 
     if deck_log.is_file():
-        return one_record(deck_log, records(deck_log, DECK_CPU))
+        return one_record(deck_log, records(deck_log, CPU))
     return None
 
 

@@ -15,7 +15,7 @@ def write(folder, name, text):
 
 
 def deck_run(folder, seconds):
-    write(folder, "run.log", f"No. of Data Rows : 1201\nTotal analysis time (seconds) = {seconds}\n")
+    write(folder, "run.log", f"No. of Data Rows : 1201\nngspice CPU time (seconds) = {seconds}\n")
 
 
 @pytest.fixture
@@ -83,7 +83,7 @@ def test_command_bench_without_its_line_has_no_record(signoff_folder, capsys):
 @pytest.mark.parametrize("value", ["1.2.3", "", "fast", "nan", "-4"])
 def test_garbled_time_fails(signoff_folder, capsys, value):
     write(signoff_folder / "cavpa/spec/pa_cal/tt", "run.log",
-          f"Total analysis time (seconds) = {value}\n")
+          f"ngspice CPU time (seconds) = {value}\n")
     assert runtime.main([str(signoff_folder)]) == 1
     captured = capsys.readouterr()
     assert "pa_cal/tt/run.log:1" in captured.err

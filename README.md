@@ -268,10 +268,11 @@ levels at five codes.
 
 `make runtime` (`doc/runtime.py`) reads the run folders that `signoff run` leaves under
 `build/signoff/`, one for each bench, corner and mismatch sample, and those of each
-planted fault's rerun. Every ngspice deck ends its control section with `rusage time`,
-which logs "Total analysis time (seconds)", the CPU time of that run. A command bench
-that runs ngspice itself prints one line "ngspice CPU time (seconds)" with the sum over
-its ngspice runs, and only that line counts for its folder. The table has a row for each
+planted fault's rerun. Every ngspice deck ends its control section with
+`shell sh $ROOT/benches/cpu_time.sh`, which logs "ngspice CPU time (seconds)", the
+user and system time of that ngspice process from `/proc` (ngspice's own `rusage`
+times are wall-clock). A command bench that runs ngspice itself prints the same line
+once, with the sum over its ngspice runs from `getrusage`. The table has a row for each
 configuration and bench:
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
