@@ -52,3 +52,24 @@ def compression(available_dbm, output_dbm, small_signal_gain_db):
             op1db = float(output[index - 1] + fraction * (output[index] - output[index - 1]))
             break
     return float(output[-1]), op1db
+
+
+def sweep_op1db(available_dbm, output_dbm):
+    """P1dB of a drive sweep whose lowest level is small-signal.
+
+    The transistors' sweep and the model's table are both read this way, so the
+    two P1dB figures differ only by what the levels hold.
+    """
+    available = np.asarray(available_dbm, dtype=float)
+    output = np.asarray(output_dbm, dtype=float)
+    if available.size < 3 or available.shape != output.shape:
+        raise MeasurementError("a sweep for P1dB needs a small-signal level and at least two more")
+    if not (np.all(np.isfinite(available)) and np.all(np.isfinite(output))):
+        raise MeasurementError("the drive sweep holds a level that is not finite")
+    lowest = int(np.argmin(available))
+    _psat, op1db = compression(available, output, output[lowest] - available[lowest])
+    if op1db is None:
+        raise MeasurementError(
+            f"the gain never falls 1 dB below its small-signal value up to "
+            f"{available.max():g} dBm of drive")
+    return op1db

@@ -25,12 +25,19 @@ EDGE = 0.1e-9
 SOURCE_TOLERANCE = 0.01   # a bench source against its set amplitude, before scaling
 
 # RF TABLE
+# The levels are those of the agreement bench's sweep on the transistors, so
+# that both P1dB figures come from the same levels.
 CODES = (0, 8, 16, 24, 31)
-DRIVE_DBM = (-40.0, -25.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0)
+DRIVE_DBM = (-40.0, -20.0, -16.0, -12.0, -9.0, -6.0)
 CAL_DRIVE_DBM = -16.0
-LEVEL_NS = 5.0            # every level of the table
-SAMPLE_LEVEL_NS = 6.0     # the calibration drive alone, from the operating point
+LEVEL_NS = 10.0           # every level of the table
+SAMPLE_LEVEL_NS = 10.0    # the calibration drive alone, from the operating point
 READ_PERIODS = 1
+DRIFT_LAG_NS = 5.0
+# A level may move by DRIFT_DB over its last 5 ns. Behind the 5 ns time constant
+# of the cascode-gate feeds that leaves at most 0.58 times as much to come, under
+# 0.03 dB, a tenth of the 0.3 dB allowed between table and transistors at a fixed code.
+DRIFT_DB = 0.05
 
 # BIAS LAW
 BIAS_HOLD_NS = 50.0
@@ -237,29 +244,45 @@ def drive_points(levels_dbm, hold):
     return points
 
 
-def read_rf_table(columns, levels_dbm, hold, periods=READ_PERIODS, where="rf_table"):
-    """Output power at the end of each drive level, with the drive checked against its level.
+def level_output(time, columns, dbm, stop, periods=READ_PERIODS, where="rf_table"):
+    """Output in dBm over the periods that end at stop, with the drive checked against its level.
 
     The phasor of a sampled tone reads low by a factor that depends only on the time
     points (0.2% at 40 points a period), so the output is scaled by the known source
     amplitude over its reading on the same points.
     """
+    start = stop - periods * PERIOD
+    source = abs(phasor(time, columns["rfsrc"], F0, start, stop))
+    expected = open_circuit_v(dbm)
+    if not abs(source / expected - 1) < SOURCE_TOLERANCE:
+        raise MeasurementError(
+            f"{where}: the source is {source:.5g} V at the {dbm:g} dBm level, not {expected:.5g} V")
+    return amplitude_dbm(abs(phasor(time, columns["rfout"], F0, start, stop)) * expected / source)
+
+
+def read_rf_table(columns, levels_dbm, hold, periods=READ_PERIODS, where="rf_table", origin=0.0,
+                  lag=DRIFT_LAG_NS * 1e-9, drift_db=DRIFT_DB):
+    """Output power at the end of each drive level, each level checked for drift.
+
+    The levels follow one another from origin, each lasting hold. A level whose
+    output still moves more than drift_db over the last lag fails.
+    """
     require(columns, ("time", "rfout", "rfsrc"), where)
     time = columns["time"]
-    span = periods * PERIOD
-    if span > hold - EDGE:
-        raise MeasurementError(f"{where}: {periods} periods do not fit in a level of {hold * 1e9:g} ns")
+    if periods * PERIOD + lag > hold - EDGE:
+        raise MeasurementError(
+            f"{where}: {periods} periods and the {lag * 1e9:g} ns drift check do not fit in a "
+            f"level of {hold * 1e9:g} ns")
     output = []
     for index, dbm in enumerate(levels_dbm):
-        stop = (index + 1) * hold
-        start = stop - span
-        source = abs(phasor(time, columns["rfsrc"], F0, start, stop))
-        expected = open_circuit_v(dbm)
-        if not abs(source / expected - 1) < SOURCE_TOLERANCE:
+        stop = origin + (index + 1) * hold
+        final = level_output(time, columns, dbm, stop, periods, where)
+        earlier = level_output(time, columns, dbm, stop - lag, periods, where)
+        if not abs(final - earlier) <= drift_db:
             raise MeasurementError(
-                f"{where}: the source is {source:.5g} V at the {dbm:g} dBm level, not {expected:.5g} V")
-        amplitude = abs(phasor(time, columns["rfout"], F0, start, stop)) * expected / source
-        output.append(amplitude_dbm(amplitude))
+                f"{where}: the {dbm:g} dBm level has not settled (its output moves "
+                f"{final - earlier:+.3f} dB in the last {lag * 1e9:g} ns)")
+        output.append(final)
     return output
 
 
@@ -271,7 +294,7 @@ def rf_table(runner, code, levels_dbm, hold):
                outputs=("rf_table.dat",), step="rf_table")
     data = runner.folder / f"{name}.dat"
     (runner.folder / "rf_table.dat").replace(data)
-    return read_rf_table(read_wrdata(data), levels_dbm, hold, where=name)
+    return read_rf_table(read_wrdata(data), levels_dbm, hold, where=f"{name} (code {code})")
 
 
 # DETECTORS

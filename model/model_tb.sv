@@ -38,41 +38,53 @@ module model_tb;
         end
     end
 
-    // COMPRESSION
-    // OP1dB from the output at each tabulated drive level at the final code.
-    task automatic output_compression(output real op1db_dbm);
-        int levels = drive_levels_dbm.size();
-        real gain_db [$];
-        real target_db;
-        real fraction;
-        real drive_at;
+    // FORCED CODE
+    // A second RF path shares the parameters and holds the code given by
+    // +code=N, so the table is read at the transistors' landing code.
+    logic [4:0] fixed_code;
+    real        fixed_drive_dbm;
+    real        fixed_pout_dbm;
+    logic       fixed_beyond_table;
 
-        for (int i = 0; i < levels; i++) begin
+    cavpa_rf_model fixed (
+        .code         (fixed_code),
+        .drive_dbm    (fixed_drive_dbm),
+        .pout_dbm     (fixed_pout_dbm),
+        .rfout_v      (),
+        .beyond_table (fixed_beyond_table)
+    );
+
+    // DRIVE SWEEPS
+    // One line for each tabulated level (sweep NAME DRIVE OUTPUT), from which
+    // the Python post takes P1dB.
+    task automatic calibrated_sweep();
+        for (int i = 0; i < drive_levels_dbm.size(); i++) begin
             drive_dbm = drive_levels_dbm[i];
             #1;
-            gain_db.push_back(pout_dbm - drive_dbm);
+            $display("sweep calibrated %0.4f %0.4f", drive_dbm, pout_dbm);
         end
-        target_db = gain_db[0] - 1.0;
+    endtask
 
-        for (int i = 1; i < levels; i++)
-            if (gain_db[i] <= target_db) begin
-                fraction = (gain_db[i - 1] - target_db) / (gain_db[i - 1] - gain_db[i]);
-                drive_at = drive_levels_dbm[i - 1] + fraction * (drive_levels_dbm[i] - drive_levels_dbm[i - 1]);
-                op1db_dbm = drive_at + target_db;
-                return;
-            end
-        $fatal(1, "the gain at code %0d never falls 1 dB below %0.3f dB within the drive table (%0.3f dB at %0.2f dBm)",
-               code, gain_db[0], gain_db[levels - 1], drive_levels_dbm[levels - 1]);
+    task automatic fixed_sweep();
+        for (int i = 0; i < drive_levels_dbm.size(); i++) begin
+            fixed_drive_dbm = drive_levels_dbm[i];
+            #1;
+            $display("sweep fixed %0.4f %0.4f", fixed_drive_dbm, fixed_pout_dbm);
+        end
     endtask
 
     int clocks = 0;
+    int forced = -1;
     real pout_cal_dbm;
-    real op1db_dbm;
 
     initial begin
         rstn = 1'b0;
+        if ($value$plusargs("code=%d", forced) && (forced < 0 || forced > 31))
+            $fatal(1, "+code=%0d lies outside 0 to 31", forced);
         wait (revision > 0);
         drive_dbm = cal_drive_dbm;
+        fixed_drive_dbm = cal_drive_dbm;
+        fixed_code = forced >= 0 ? forced[4:0] : 5'd0;
 
         // CALIBRATION
         #(RELEASE - $realtime);
@@ -97,9 +109,18 @@ module model_tb;
         $display("code = %0d", code);
         $display("pout_cal_dbm = %0.4f", pout_cal_dbm);
 
+        if (forced >= 0) begin
+            #1;
+            if (fixed_beyond_table)
+                $display("note: forced code %0d lies outside the table and was clamped to its edge",
+                         fixed_code);
+            $display("fixed_code = %0d", fixed_code);
+            $display("fixed_pout_cal_dbm = %0.4f", fixed_pout_dbm);
+        end
         if (drive_levels_dbm.size() > 1) begin
-            output_compression(op1db_dbm);
-            $display("op1db_dbm = %0.4f", op1db_dbm);
+            calibrated_sweep();
+            if (forced >= 0)
+                fixed_sweep();
         end
         $finish(0);
     end

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cavpa_meas import MeasurementError
-from cavpa_meas.compression import compression, plateaus
+from cavpa_meas.compression import compression, plateaus, sweep_op1db
 from cavpa_meas.pa_cal import measure
 
 GAIN_DB = 30.0
@@ -126,3 +126,45 @@ def test_run_without_a_sweep_says_so(short_run, wrdata):
     figures, notes = measure(wrdata(short_run.columns()), **short_run.options())
     assert "psat_dbm" not in figures and "op1db_dbm" not in figures
     assert any("no drive sweep" in note for note in notes)
+
+
+# SWEEP WITH ITS OWN SMALL-SIGNAL LEVEL
+
+def test_sweep_op1db_of_a_rapp_amplifier():
+    # The table's levels, read against the gain at -40 dBm, which is the Rapp
+    # amplifier's small-signal gain to within 0.001 dB.
+    available = np.array([-40.0, -20.0, -16.0, -12.0, -9.0, -6.0])
+    op1db = sweep_op1db(available, rapp(available))
+    gain = rapp(available) - available
+    limit = gain[0] - 1.0
+    upper = int(np.flatnonzero(gain < limit)[0])
+    fraction = (gain[upper - 1] - limit) / (gain[upper - 1] - gain[upper])
+    expected = rapp(available)[upper - 1] + fraction * (
+        rapp(available)[upper] - rapp(available)[upper - 1])
+    assert op1db == pytest.approx(expected, abs=1e-9)
+    assert op1db == pytest.approx(rapp_op1db(), abs=0.3)
+
+
+def test_sweep_op1db_takes_the_gain_at_its_lowest_level():
+    # 30 dB at -40 dBm, so 29 dB is crossed a third of the way from -12 to -9 dBm,
+    # at 18 dBm. A reference taken at the top level would find no crossing at all.
+    available = [-40.0, -20.0, -12.0, -9.0]
+    output = [-10.0, 10.0, 17.5, 19.0]
+    assert sweep_op1db(available, output) == pytest.approx(18.0)
+    assert sweep_op1db(available[::-1], output[::-1]) == pytest.approx(18.0)
+
+
+def test_sweep_op1db_without_compression_fails():
+    available = [-40.0, -20.0, -12.0]
+    with pytest.raises(MeasurementError, match="never falls 1 dB"):
+        sweep_op1db(available, np.add(available, 27.0))
+
+
+@pytest.mark.parametrize("available, output", [
+    ([-40.0, -12.0], [-13.0, 14.0]),
+    ([-40.0, -12.0, -9.0], [-13.0, 14.0]),
+    ([-40.0, -12.0, -9.0], [-13.0, np.inf, 15.0]),
+])
+def test_sweep_op1db_garbled_fails(available, output):
+    with pytest.raises(MeasurementError):
+        sweep_op1db(available, output)

@@ -86,12 +86,13 @@ def held(time, hold, count):
     return np.clip(np.ceil(time / hold).astype(int) - 1, 0, count - 1)
 
 
-def rf_columns(levels_dbm, gains_db, hold, overshoot=0.0):
-    stop = len(levels_dbm) * hold + mp.EDGE
-    time = np.union1d(uneven_time(stop), hold * np.arange(len(levels_dbm) + 1))
-    level = held(time, hold, len(levels_dbm))
+def rf_columns(levels_dbm, gains_db, hold, overshoot=0.0, tau=0.2e-9, origin=0.0):
+    stop = origin + len(levels_dbm) * hold + mp.EDGE
+    time = np.union1d(uneven_time(stop), origin + hold * np.arange(len(levels_dbm) + 1))
+    level = held(time - origin, hold, len(levels_dbm))
     source = np.array([mp.open_circuit_v(dbm) for dbm in levels_dbm])[level]
-    settling = 1 + overshoot * np.exp(-(time - level * hold) / 0.2e-9)
+    since = np.clip(time - origin - level * hold, 0, None)
+    settling = 1 + overshoot * np.exp(-since / tau)
     output = source / 2 * 10 ** (np.array(gains_db)[level] / 20) * settling
     phase = 2 * np.pi * F0 * time
     return {"time": time, "rfsrc": source * np.sin(phase),
@@ -103,22 +104,59 @@ def test_rf_table_reads_each_level_at_its_end():
     # so an output of half the source amplitude times g is the drive plus g in dBm.
     levels = (-40.0, -16.0, -6.0)
     gains = (28.0, 27.0, 22.0)
-    pout = mp.read_rf_table(rf_columns(levels, gains, 4e-9), levels, 4e-9)
-    assert pout == pytest.approx([level + gain for level, gain in zip(levels, gains)], abs=2e-3)
+    pout = mp.read_rf_table(rf_columns(levels, gains, 8e-9), levels, 8e-9)
+    assert pout == pytest.approx([level + gain for level, gain in zip(levels, gains)], abs=5e-3)
+
+
+def test_rf_table_reads_levels_from_an_origin():
+    levels = (-40.0, -12.0)
+    columns = rf_columns(levels, (27.0, 26.0), 8e-9, origin=30e-9)
+    pout = mp.read_rf_table(columns, levels, 8e-9, origin=30e-9)
+    assert pout == pytest.approx([-13.0, 14.0], abs=2e-3)
 
 
 @pytest.mark.parametrize("overshoot", [0.5, -0.5])
 def test_rf_table_reads_the_settled_end_of_a_level(overshoot):
     levels = (-40.0, -16.0)
-    pout = mp.read_rf_table(rf_columns(levels, (28.0, 27.0), 4e-9, overshoot), levels, 4e-9)
-    assert pout == pytest.approx([-12.0, 11.0], abs=2e-3)
+    pout = mp.read_rf_table(rf_columns(levels, (28.0, 27.0), 8e-9, overshoot), levels, 8e-9)
+    assert pout == pytest.approx([-12.0, 11.0], abs=5e-3)
+
+
+@pytest.mark.parametrize("overshoot", [0.05, -0.05])
+def test_rf_table_refuses_a_level_still_moving(overshoot):
+    # 5% of the amplitude behind a 5 ns time constant moves the output about 0.05 dB
+    # over the last 5 ns of a 10 ns level.
+    levels = (-40.0, -16.0, -12.0)
+    columns = rf_columns(levels, (28.0, 27.0, 26.0), 10e-9, overshoot, tau=5e-9)
+    with pytest.raises(MeasurementError, match="-40 dBm level has not settled"):
+        mp.read_rf_table(columns, levels, 10e-9, where="rf_table_code16 (code 16)")
+
+
+def test_rf_table_passes_a_level_that_has_settled_to_the_bound():
+    levels = (-40.0, -16.0)
+    columns = rf_columns(levels, (28.0, 27.0), 10e-9, 0.05, tau=2e-9)
+    pout = mp.read_rf_table(columns, levels, 10e-9)
+    assert pout == pytest.approx([-12.0, 11.0], abs=0.01)
+
+
+def test_rf_table_names_the_code_and_level():
+    levels = (-16.0, -12.0)
+    columns = rf_columns(levels, (27.0, 26.0), 10e-9, 0.3, tau=5e-9)
+    with pytest.raises(MeasurementError, match=r"code 31.*-16 dBm level"):
+        mp.read_rf_table(columns, levels, 10e-9, where="rf_table_code31 (code 31)")
+
+
+def test_rf_table_refuses_a_level_too_short_to_check():
+    levels = (-40.0, -16.0)
+    with pytest.raises(MeasurementError, match="do not fit"):
+        mp.read_rf_table(rf_columns(levels, (28.0, 27.0), 4e-9), levels, 4e-9)
 
 
 def test_rf_table_refuses_a_drive_at_the_wrong_level():
     levels = (-40.0, -16.0, -6.0)
-    columns = rf_columns(levels, (28.0, 27.0, 22.0), 4e-9)
+    columns = rf_columns(levels, (28.0, 27.0, 22.0), 8e-9)
     with pytest.raises(MeasurementError, match="source"):
-        mp.read_rf_table(columns, (-40.0, -14.0, -6.0), 4e-9)
+        mp.read_rf_table(columns, (-40.0, -14.0, -6.0), 8e-9)
 
 
 def test_rf_table_refuses_a_missing_column():

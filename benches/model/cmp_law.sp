@@ -110,6 +110,7 @@ if decisions[0] = 1
 else
   echo "error: OUT stays low at -40 mV"
 end
+rusage time
 .endc
 
 .end

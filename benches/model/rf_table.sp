@@ -5,7 +5,7 @@ cavpa output against drive at one code for the real-number model
 * through its levels with 100 ps edges, and the output is read over the last
 * carrier period of each level.
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .param f0=2.44g
 .param code=16
 .param stop=52n
@@ -50,6 +50,7 @@ tran 5p $&stop_cs 0 10p
 set wr_vecnames
 set wr_singlescale
 wrdata rf_table.dat v(rfout) v(rfsrc)
+rusage time
 .endc
 
 .end
