@@ -24,7 +24,7 @@ BITS = ("code4", "code3", "code2", "code1", "code0")
 # The deck's sweep holds the model table's levels other than the calibration
 # drive, which the calibrated window gives.
 SWEEP_START_NS = 690.0
-SWEEP_LEVEL_NS = 12.0
+SWEEP_LEVEL_NS = 14.0
 SWEEP_DBM = tuple(level for level in DRIVE_DBM if level != CAL_DRIVE_DBM)
 SWEEP_PERIODS = 8
 

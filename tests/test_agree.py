@@ -15,15 +15,15 @@ def output_v(drive_dbm, gain_db):
     return np.sqrt(2 * 50 * 10 ** ((drive_dbm + gain_db - 30) / 10))
 
 
-def write_loop(path, amplitude=1.148, code=17, done_at=0.6205e-6, stop=0.751e-6, middle_bit=None,
+def write_loop(path, amplitude=1.148, code=17, done_at=0.6205e-6, stop=0.761e-6, middle_bit=None,
                gains=GAIN_DB, slow_level=None, code_late=None):
-    """A loop run from 580 ns: the calibration drive, then the sweep from 690 ns in 12 ns levels."""
+    """A loop run from 580 ns: the calibration drive, then the sweep from 690 ns in 14 ns levels."""
     time = np.arange(0.58e-6, stop, 4e-12)
     source = np.full_like(time, open_circuit_v(-16.0))
     load = np.full_like(time, amplitude)
     for index, level in enumerate(SWEEP_DBM):
-        start = 0.69e-6 + index * 12e-9
-        inside = (time > start + 0.1e-9) & (time <= start + 12.1e-9)
+        start = 0.69e-6 + index * 14e-9
+        inside = (time > start + 0.1e-9) & (time <= start + 14.1e-9)
         source[inside] = open_circuit_v(level)
         load[inside] = output_v(level, gains[level])
         if level == slow_level:
@@ -104,7 +104,7 @@ def test_loop_sweep_inside_the_window_fails(tmp_path):
 
 def test_loop_sweep_past_data_fails(tmp_path):
     with pytest.raises(MeasurementError, match="before the drive sweep ends"):
-        measure_loop(write_loop(tmp_path / "loop.dat", stop=0.745e-6))
+        measure_loop(write_loop(tmp_path / "loop.dat", stop=0.755e-6))
 
 
 def test_loop_undecided_bit_fails(tmp_path):

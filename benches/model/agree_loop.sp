@@ -23,12 +23,12 @@ Rcore vcore_source vddc 0.1
 
 * RF DRIVE AND REFERENCE
 * After the calibrated window the drive steps through -40, -20, -12, -9 and
-* -6 dBm available in levels of 12 ns. The calibrated window itself gives the
+* -6 dBm available in levels of 14 ns. The calibrated window itself gives the
 * -16 dBm level. pwl() carries its last slope on past its last point, so the
 * list ends on a flat segment.
-Bdrive rfsrc 0 V=(time < {tsweep} ? {drive} : pwl(time, 0, 0.0063246, 702n, 0.0063246,
-+ 702.1n, 0.063246, 714n, 0.063246, 714.1n, 0.158866, 726n, 0.158866, 726.1n, 0.224404,
-+ 738n, 0.224404, 738.1n, 0.316979, 1u, 0.316979)) * sin(2 * pi * {f0} * time)
+Bdrive rfsrc 0 V=(time < {tsweep} ? {drive} : pwl(time, 0, 0.0063246, 704n, 0.0063246,
++ 704.1n, 0.063246, 718n, 0.063246, 718.1n, 0.158866, 732n, 0.158866, 732.1n, 0.224404,
++ 746n, 0.224404, 746.1n, 0.316979, 1u, 0.316979)) * sin(2 * pi * {f0} * time)
 Rdrive rfsrc rfin 50
 Vref refsrc 0 SIN(0 0.2 {f0})
 Rref refsrc refin 50
@@ -56,7 +56,7 @@ set num_threads=1
 set xtrtol=7
 save v(rfout) v(rfsrc) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vddc)
 option interp
-tran 8p 751n 580n 8p
+tran 8p 761n 580n 8p
 let rfout = v(rfout)
 let rfsrc = v(rfsrc)
 let done = v(done)
