@@ -127,8 +127,9 @@ def loop_op1db(sweep):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m cavpa_meas.agree",
-        description="The transistors' closed loop and the real-number model at the same "
-                    "corner, and the difference of their calibrated outputs.")
+        description="The transistors' closed loop with a drive sweep at its landing code, "
+                    "and the real-number model at the same corner, in its own loop and held "
+                    "at that code.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder, $SIGNOFF_DIR when set")
     args = parser.parse_args(argv)

@@ -46,7 +46,10 @@ XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 .control
 set num_threads=1
 save v(rfout) v(rfsrc)
-tran 5p $&stop_cs 0 10p
+* The step limit is the whole-circuit benches' 8 ps. Gear damps the matching
+* networks by an amount that follows the step, so at tt and code 17 the output
+* at -40 dBm reads 0.13 dB lower with a 10 ps limit and 0.18 dB higher with 4 ps.
+tran 5p $&stop_cs 0 8p
 set wr_vecnames
 set wr_singlescale
 wrdata rf_table.dat v(rfout) v(rfsrc)
