@@ -52,8 +52,10 @@ XCdone done 0 cparasitic c=20f
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 when the circuit holds XSPICE devices, which
-* more than doubles the accepted time points. xtrtol puts it back.
+* more than doubles the accepted time points. xtrtol puts it back, and trap
+* integrates as pa_cal does.
 set xtrtol=7
+option method=trap
 save v(rfout) v(rfsrc) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vddc)
 option interp
 tran 8p 761n 580n 8p
@@ -69,7 +71,6 @@ let vcore = v(vddc)
 set wr_vecnames
 set wr_singlescale
 wrdata agree_loop.dat rfout rfsrc done code4 code3 code2 code1 code0 vcore
-rusage time
 .endc
 
 .end

@@ -43,7 +43,6 @@ tran 10p $&stop_cs 0 1n
 set wr_vecnames
 set wr_singlescale
 wrdata bias_law.dat v(vg_drv) v(vg_pa) v(code4) v(code3) v(code2) v(code1) v(code0) v(vddc)
-rusage time
 .endc
 
 .end

@@ -110,7 +110,6 @@ if decisions[0] = 1
 else
   echo "error: OUT stays low at -40 mV"
 end
-rusage time
 .endc
 
 .end

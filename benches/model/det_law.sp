@@ -58,7 +58,6 @@ tran 10p $&stop_cs 0 10p
 set wr_vecnames
 set wr_singlescale
 wrdata det_law.dat v(rfout) v(rfsrc) v(refin) v(refsrc) v(xdet.gm) v(xdet.gr) v(detm) v(detr) v(clk) v(vddc)
-rusage time
 .endc
 
 .end

@@ -5,7 +5,7 @@ cavpa output against drive at one code for the real-number model
 * through its levels with 100 ps edges, and the output is read over the last
 * carrier period of each level.
 
-.option method=gear reltol=1e-4 klu
+.option reltol=1e-4 klu
 .param f0=2.44g
 .param code=16
 .param stop=52n
@@ -46,14 +46,14 @@ XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 .control
 set num_threads=1
 save v(rfout) v(rfsrc)
-* The step limit is the whole-circuit benches' 8 ps. Gear damps the matching
-* networks by an amount that follows the step, so at tt and code 17 the output
-* at -40 dBm reads 0.13 dB lower with a 10 ps limit and 0.18 dB higher with 4 ps.
+* Trap at the 8 ps limit, as in the whole-circuit benches. Gear damps the
+* matching networks by an amount that follows the step, and at 8 ps it read the
+* output 0.13 dB under a 4 ps run at the calibration drive.
+option method=trap
 tran 5p $&stop_cs 0 8p
 set wr_vecnames
 set wr_singlescale
 wrdata rf_table.dat v(rfout) v(rfsrc)
-rusage time
 .endc
 
 .end

@@ -126,16 +126,25 @@ come from block simulations that the model bench makes at its own corner or mism
 sample through the netlist that signoff gives it (`cavpa_meas/model_params.py`, decks
 in `benches/model/`):
 
-- the RF path at codes 0, 8, 16, 24 and 31, with the drive stepped from -40 to 0 dBm
-  in 5 ns levels (a mismatch sample holds only the calibration drive, since only the
-  calibrated output is judged there);
+- the RF path at codes 0, 8, 16, 24 and 31, with the drive stepped through -40, -20,
+  -16, -12, -9 and -6 dBm in 10 ns levels, integrated like the whole-circuit benches
+  (trap at an 8 ps step limit). A level whose output moves more than 0.05 dB over its
+  last 5 ns fails the run. A mismatch sample holds only the calibration drive, for
+  10 ns from the operating point, since only the calibrated output is judged there;
 - VG_DRV and VG_PA at every code, which set the weight between tabulated codes;
 - the detector pair with its real bias, RFOUT and REFIN stepped together, fitted to
   square laws;
 - the comparator's threshold by bisection.
 
-The agreement bench runs pa_cal's closed loop on the transistors up to the calibrated
-window and then the model at the same corner. The logic's own bench
+The agreement bench runs pa_cal's closed loop on the transistors from the settled
+bias (both supplies at their full value from the start, RSTN released at 45 ns), since
+start-up is pa_cal's to show. After the calibrated window it steps the drive through the
+table's other levels at the landing code, 14 ns each. It then makes the block
+simulations and runs the model at the same corner, both in the model's own loop and held
+at the transistors' code, and compares the calibrated outputs (model_agreement), the
+outputs at the calibration drive at that code (model_fixed_code_pout) and the P1dB at
+that code (model_fixed_code_op1db). Both P1dB figures come from the same drive levels,
+with the gain at -40 dBm as the small-signal gain. The logic's own bench
 (`tests/logic/logic_tb.sv`) drives the SAR through the four corners' laws
 (`tests/cases/model_*.par`, generated from a code-sweep run by
 `tests/cases/make_model_cases.py`), with balances mid-step and beyond both ends,
