@@ -280,6 +280,20 @@ target is named.
   one code higher at ss_hot, ss_cold and ff_cold. The difference stays under 0.15 dB,
   inside the 0.5 dB of model_agreement, and is not corrected.
 
+- **The model's P1dB at ss_hot missed the transistors' by 0.33 dB at first.** The RF
+  table ran at a 10 ps step limit and read the small-signal output 0.09 to 0.12 dB below
+  the whole circuit at 8 ps, because gear's damping of the matching networks follows
+  the step. At tt and code 17 on the table's deck the output at -40 dBm read -12.769,
+  -12.642 and -12.467 dBm at 10, 8 and 4 ps (scratch runs of the agreement work, not
+  kept). At ss_hot the gain falls only 0.24 dB per dB of drive between -20 and -16 dBm,
+  so an error in the small-signal gain returns about 3.1 times larger in P1dB. Fix: the
+  table and the agreement loop integrate as pa_cal does, with trap at the 8 ps limit.
+  At ss_hot the fixed-code P1dB difference is then 0.16 dB, and at tt 0.06 dB
+  (`signoff sim` of agree at both corners on commit 1b71bc8).
+- **The agreement sweep's -40 dBm level rang for 8 ns at ss_hot.** After the step down
+  from the calibration drive, the output over the last 5 ns of a 12 ns level still moved
+  by 0.068 dB and the drift check failed the run. The sweep's levels last 14 ns.
+
 ## Calibration logic
 
 - **vlnggen named its output `.so`.** It takes the library name from the first source
