@@ -94,6 +94,9 @@ XT43A PS B4 N43 VSS sg13_lv_nmos w=4u l=0.13u
 XT43C N43 B3 NS43 VSS sg13_lv_nmos w=4u l=0.13u
 XT43B VDDC B4N NS43 VSS sg13_lv_nmos w=2u l=0.13u
 XT43D VDDC B3N NS43 VSS sg13_lv_nmos w=2u l=0.13u
+* With B4 and B3 both low, both series switches are off and N43 would float,
+* so XT43E ties it to VDDC as the steering's middle nodes are tied.
+XT43E VDDC B4N N43 VSS sg13_lv_nmos w=2u l=0.13u
 
 * DRIVER DAC
 * Copies of the segment current from 1u/1u fingers: 160/87 always and 32,
