@@ -44,16 +44,34 @@ XPA GP GN D1P D1N D2P D2N VCAS 0 cavpa_pa
 save v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
 let fc = 2.44e9
 let tstep = 1/(40*fc)
-tran $&tstep 6n 0 $&tstep
+
+* The cascode gates' DC level follows the drive through a 5 ns feed, and the
+* output creeps up by 0.04 dB between 6 and 60 ns at tt.
+tran $&tstep 60n 0 $&tstep
 linearize v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
 
 * OUTPUT POWER
-* Mean of v times i over the last 4 carrier periods. The cascode gates are
-* still settling there, so the figure reads slightly under the final value.
-let i1 = length(time)-1
-let i0 = i1-159
+* Mean of v times i over the last 8 carrier periods, and over 8 periods that
+* end 24 periods (9.8 ns) earlier.
 let power = (v(d1p)-v(d1n))*i(vs1)+(v(d2p)-v(d2n))*i(vs2)
-let pout_dbm = 10*log10(mean(power[i0,i1])/1e-3)
-print pout_dbm
+let i1 = length(time)-1
+let i0 = i1-319
+let late_dbm = 10*log10(mean(power[i0,i1])/1e-3)
+let i1 = i1-960
+let i0 = i1-319
+let early_dbm = 10*log10(mean(power[i0,i1])/1e-3)
+let drift_db = late_dbm-early_dbm
+print late_dbm early_dbm drift_db
+
+* DRIFT
+* An output that still moves by more than 0.01 dB between the windows gives no
+* figure, so the row fails.
+if abs(drift_db) lt 0.01
+  let pout_dbm = late_dbm
+  print pout_dbm
+else
+  echo "error: the output still moves by $&drift_db dB over the last 10 ns"
+end
+rusage time
 .endc
 .end
