@@ -51,6 +51,7 @@ let done_ns = done_s*1e9
 echo "threshold = $&threshold_cs"
 echo "code = $&code"
 echo "done_ns = $&done_ns"
+rusage time
 .endc
 
 .end

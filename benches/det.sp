@@ -75,5 +75,6 @@ if found = 0
 else
   print balance_error_db
 end
+rusage time
 .endc
 .end

@@ -1,14 +1,21 @@
 Calibration balance of the detector pair and comparator
 
-* SUPPLY
+* SUPPLIES
 VSUP SUP 0 {vcore}
 RSUP SUP VDDC 1
 CDEC VDDC 0 100p
+VPA VPA 0 {vdd}
 
 * DETECTOR BIAS
-* Made as the bias block makes it, from one 10 uA reference unit.
-IBIAS VDDC VB_DET 10u
-XMB VB_DET VB_DET 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
+* VB_DET comes from the reference and the bias block at the reset code
+* (10000), so the detectors' current follows the reference over the corners.
+VB4 B4 0 {vcore}
+VB3 B3 0 0
+VB2 B2 0 0
+VB1 B1 0 0
+VB0 B0 0 0
+XREF PB NB VDDC 0 cavpa_ref
+XBIAS B4 B3 B2 B1 B0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC 0 cavpa_bias
 
 * RF SOURCES
 * VAMP sets RFOUT's open-circuit amplitude and is stepped by the search below.
@@ -30,6 +37,8 @@ XDET RFOUT REFIN VB_DET DETM DETR VDDC 0 cavpa_det
 XCMP DETM DETR CLK CMP VDDC 0 cavpa_cmp
 XLOAD CMPB CMP VDDC 0 sg13g2_buf_2
 
+.option klu
+
 .csparam abal_cs={abal}
 .csparam fc_cs={fc}
 
@@ -41,39 +50,31 @@ let tstep = 1/(40*fc)
 * SEARCH
 * Each trial is a 100 ns transient from the operating point at one RFOUT
 * amplitude. The detectors settle within the first strobe, and CMP is read
-* 20 ns after the second. CMP is high once RFOUT lies above the balance. The
-* search spans 1.5 dB either side and stops at 0.012 dB.
-let lower = -1.5
-let upper = 1.5
-let trial = 0
-let trials = 10
-let decisions = vector(2)
+* 20 ns after the second. Read 5 ns after it, the balance came out 0.02 dB
+* higher, because near the balance the latch is slow to resolve. CMP is high
+* once RFOUT lies above the balance. The search spans 0.75 dB either side and
+* stops at 0.012 dB. A balance outside the span leaves every decision the
+* same, and the result then sits at an end and is not printed.
+let lower = -0.75
+let upper = 0.75
+let trials = 7
+let undecided = 0
 let pin_ratio = 1
 let k = 0
 while k < trials
-  if k = 0
-    let trial = lower
-  else
-    if k = 1
-      let trial = upper
-    else
-      let trial = (lower+upper)/2
-    end
-  end
+  let trial = (lower+upper)/2
   let amplitude = abal_cs*10^(trial/20)
   alter vamp dc = amplitude
   tran $&tstep 100n 0 $&tstep
   meas tran vsupply find v(vddc) at=95n
   meas tran vcmp find v(cmp) at=95n
-  let high = vcmp gt vsupply/2
-  if k lt 2
-    let decisions[k] = high
+  if abs(vcmp/vsupply-0.5) lt 0.3
+    let undecided = undecided+1
+  end
+  if vcmp gt vsupply/2
+    let upper = trial
   else
-    if high
-      let upper = trial
-    else
-      let lower = trial
-    end
+    let lower = trial
   end
 
 * RFOUT at the pin against the source, over the 20 carrier periods before the
@@ -94,17 +95,18 @@ end
 
 * BALANCE
 * The flip level is referred to the pin, where the specification sets 1.148 V.
-if decisions[0] = 0
-  if decisions[1] = 1
-    let flip_db = (lower+upper)/2
+let flip_db = (lower+upper)/2
+if undecided gt 0
+  echo "error: CMP had not settled to a rail 20 ns after the strobe"
+else
+  if abs(flip_db) gt 0.74
+    echo "error: the balance lies outside 0.75 dB either side"
+  else
     let flip_v = abal_cs*10^(flip_db/20)*pin_ratio
     let cal_error_db = 20*log10(flip_v/1.148)
     print flip_v cal_error_db pin_ratio
-  else
-    echo "error: CMP stays low at +1.5 dB"
   end
-else
-  echo "error: CMP stays high at -1.5 dB"
 end
+rusage time
 .endc
 .end

@@ -62,6 +62,7 @@ end
 let gain_ss_db = gain_small
 let expansion_db = gain_max - gain_small
 print gain_ss_db expansion_db
+rusage time
 .endc
 
 .end
