@@ -1,9 +1,15 @@
 cavpa output power against code at the calibration drive
 
-* The RF path and its bias are wired as in the top cell. The bench counts the
-* code up from 0 to 31, one code every 40 ns, with 100 ps edges.
+* The RF path, its bias and the detector pair are wired as in the top cell. The
+* bench counts the code up from 0 to 31, one code every 40 ns, with 100 ps
+* edges.
+
+* The comparator is left out. With its clock held low it only loads DETM and
+* DETR behind the detectors. Without it, and with KLU, the run took 330 s of
+* CPU at tt against 535 s, and no code's output moved by more than 0.001 dB.
 
 .param f0=2.44g
+.option klu
 
 * SUPPLIES
 Vpa vpa 0 {vdd}
@@ -31,11 +37,37 @@ XCOMB d1p d1n d2p d2n rfout vpa 0 cavpa_comb
 XREF pb nb vddc 0 cavpa_ref
 XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 cavpa_bias
 XDET rfout refin vb_det detm detr vddc 0 cavpa_det
-XCMP detm detr 0 cmp vddc 0 cavpa_cmp
+
+* OPERATING POINT
+* Newton does not reach the reference's and the bias block's operating point
+* from zero by itself. ngspice then falls back to gmin or source stepping, and
+* at ss_cold to its transient operating point, which leaves latches where they
+* happen to stop. The guesses below, the mean of the four corners' solutions
+* at code 0 (PMOS gate nodes taken from VDDC down), let it converge directly at
+* every corner and code. The code-dependent steering nodes are left out.
+.nodeset v(pb)={vcore-0.60} v(nb)=0.36 v(vg_pa)=0.55 v(vg_drv)=0.55 v(vcas)={vdd} v(vb_det)=0.26
+.nodeset v(xref.ng)=0.43 v(xref.pg)={vcore-0.59} v(xref.pv)={vcore-0.60} v(xref.vc)=0.57 v(xref.x)=0.02
+.nodeset v(xref.xv)=0.38 v(xref.yv)=0.45 v(xref.d2)=0.23 v(xref.da)=0.26 v(xref.rs)=0.08 v(xref.ra)=0.08
+.nodeset v(xref.zn)=0.16
+.nodeset v(xbias.rep)=0.55 v(xbias.drv)=0.55 v(xbias.det)=0.26 v(xbias.ncb)=0.55 v(xbias.ps)={vcore-0.46}
+.nodeset v(xbias.nsb)={vcore-0.64} v(xbias.zb)=0.16 v(xbias.z3)=0.16 v(xbias.z4)=0.16 v(xbias.z43)=0.16
 
 .control
-save v(rfout) v(vg_pa)
+save v(rfout) v(vg_pa) v(vg_drv)
 tran 5p 1280n 0 10p
+
+* SETTLED START
+* The operating point can come from ngspice's transient fallback at the slow
+* and cold corner, so the gate biases must be flat at code 0 before the first
+* output is read: under 0.2 mV (about 5% of a driver code step) between
+* 5-15 ns and 25-35 ns.
+meas tran vgpa_early avg v(vg_pa) from=5n to=15n
+meas tran vgpa_late avg v(vg_pa) from=25n to=35n
+meas tran vgdrv_early avg v(vg_drv) from=5n to=15n
+meas tran vgdrv_late avg v(vg_drv) from=25n to=35n
+let start_drift_mv = 1e3*max(abs(vgpa_late-vgpa_early), abs(vgdrv_late-vgdrv_early))
+echo "start drift $&start_drift_mv mV"
+
 let step_max = -100
 let step_min = 100
 let code = 0
@@ -69,7 +101,12 @@ let step_min_db = step_min
 let pout_code0_dbm = first
 let pout_code31_dbm = previous
 let pout_code16_dbm = reset_code
-print range_db step_max_db step_min_db pout_code0_dbm pout_code16_dbm pout_code31_dbm
+if start_drift_mv lt 0.2
+  print range_db step_max_db step_min_db pout_code0_dbm pout_code16_dbm pout_code31_dbm
+else
+  echo "error: the gate biases still move at code 0"
+end
+rusage time
 .endc
 
 .end

@@ -34,6 +34,20 @@ XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 ca
 XDET rfout refin vb_det detm detr vddc 0 cavpa_det
 XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 
+* OPERATING POINT
+* Newton does not reach the reference's and the bias block's operating point
+* from zero by itself. ngspice then falls back to gmin or source stepping, and
+* at ss_cold to its transient operating point, which leaves latches where they
+* happen to stop. The guesses below, the mean of the four corners' solutions
+* at code 0 (PMOS gate nodes taken from VDDC down), let it converge directly at
+* every corner and code. The code-dependent steering nodes are left out.
+.nodeset v(pb)={vcore-0.60} v(nb)=0.36 v(vg_pa)=0.55 v(vg_drv)=0.55 v(vcas)={vdd} v(vb_det)=0.26
+.nodeset v(xref.ng)=0.43 v(xref.pg)={vcore-0.59} v(xref.pv)={vcore-0.60} v(xref.vc)=0.57 v(xref.x)=0.02
+.nodeset v(xref.xv)=0.38 v(xref.yv)=0.45 v(xref.d2)=0.23 v(xref.da)=0.26 v(xref.rs)=0.08 v(xref.ra)=0.08
+.nodeset v(xref.zn)=0.16
+.nodeset v(xbias.rep)=0.55 v(xbias.drv)=0.55 v(xbias.det)=0.26 v(xbias.ncb)=0.55 v(xbias.ps)={vcore-0.46}
+.nodeset v(xbias.nsb)={vcore-0.64} v(xbias.zb)=0.16 v(xbias.z3)=0.16 v(xbias.z4)=0.16 v(xbias.z43)=0.16
+
 .control
 save v(vg_pa) v(vg_drv)
 tran 10p 250n 0 20p
@@ -41,7 +55,13 @@ let slowest = 0
 
 * Each settling time runs from the step to the last time that the node is more
 * than 1% of the step away from its final value.
+
+* A node that still moves before the step by more than a tenth of its band
+* (20-30 ns against 40-50 ns) has not left the operating point's settling,
+* which can come from ngspice's transient fallback, and voids the run.
+let unsettled = 0
 foreach node vg_pa vg_drv
+  meas tran v_early avg v($node) from=20n to=30n
   meas tran v_low avg v($node) from=40n to=50n
   meas tran v_high avg v($node) from=140n to=150n
   meas tran v_end avg v($node) from=240n to=250n
@@ -53,13 +73,21 @@ foreach node vg_pa vg_drv
   let up_ns = (vecmax(off_up * window_up * time) - 50n) * 1e9
   let down_ns = (vecmax(off_down * window_down * time) - 150n) * 1e9
   let step_mv = (v_high - v_low) * 1e3
+  if abs(v_low - v_early) gt 0.1 * abs(band)
+    let unsettled = unsettled + 1
+  end
   echo "{$node}_step_mv = $&step_mv"
   echo "{$node}_settle_up_ns = $&up_ns"
   echo "{$node}_settle_down_ns = $&down_ns"
   let slowest = max(slowest, max(up_ns, down_ns))
 end
-let settle_ns = slowest
-print settle_ns
+if unsettled eq 0
+  let settle_ns = slowest
+  print settle_ns
+else
+  echo "error: the gate biases still move before the code step"
+end
+rusage time
 .endc
 
 .end
