@@ -51,7 +51,7 @@ let done_ns = done_s*1e9
 echo "threshold = $&threshold_cs"
 echo "code = $&code"
 echo "done_ns = $&done_ns"
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -80,6 +80,6 @@ meas tran outhigh max v(out) from=4950n to=5650n
 let glitch_mv = max(vsupply-outlow, outhigh)*1e3
 
 print offset_mv hysteresis_mv glitch_mv delay_ns delay_rise_ns delay_fall_ns delay_slow_ns
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -94,6 +94,6 @@ if decisions[0] = 1
 else
   echo "error: OUT stays low at -10 mV"
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

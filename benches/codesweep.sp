@@ -106,7 +106,7 @@ if start_drift_mv lt 0.2
 else
   echo "error: the gate biases still move at code 0"
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -75,6 +75,6 @@ if found = 0
 else
   print balance_error_db
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

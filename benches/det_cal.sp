@@ -107,6 +107,6 @@ else
     print flip_v cal_error_db pin_ratio
   end
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -116,6 +116,6 @@ ac lin 1 2.44g 2.44g
 let yin = -i(vref)/v(refin)
 let cin_refin_ff = imag(yin)/(2*pi*2.44e9)*1e15
 print cin_refin_ff
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -62,7 +62,7 @@ end
 let gain_ss_db = gain_small
 let expansion_db = gain_max - gain_small
 print gain_ss_db expansion_db
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -67,7 +67,7 @@ while level lt 5
 end
 let psat_dbm = pout
 print pout_cal_drive_dbm psat_dbm
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -72,6 +72,6 @@ if abs(drift_db) lt 0.01
 else
   echo "error: the output still moves by $&drift_db dB over the last 10 ns"
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -87,7 +87,7 @@ if unsettled eq 0
 else
   echo "error: the gate biases still move before the code step"
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -62,7 +62,7 @@ foreach code 0 8 16 24 31
   let Rbase = 50
   wrs2p sparam_code{$code}.s2p
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -79,6 +79,6 @@ if iref_ua gt 2
 else
   echo "error: reference current $&iref_ua uA at the end of the run"
 end
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -54,7 +54,7 @@ let pout_dbm = 10 * log10(a1^2 / 100 / 1m)
 let h2_dbc = 20 * log10(a2 / a1)
 let imbalance_db = 20 * log10(u1 / u2)
 print pout_dbm h2_dbc imbalance_db
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
