@@ -159,8 +159,13 @@ held to a 5 ns bound rather than timed as data.
 
 RSTN must stay low for at least 20 us after VPA and VDDC are valid, with the drive and
 the reference tone present. The reference and VG_PA settle within 0.02 us of VDDC
-reaching 90% at every corner (start-up bench above). With that rule the loop never
-calibrates against a bias that is still moving. The pa_cal bench itself releases RSTN
+reaching 90% at every corner (start-up bench above). The start-up bench runs to 40 us
+and takes the final values of the reference current and VG_PA from 36 to 40 us, with a
+drift check against 28 to 32 us, so a VG_PA still moving at the 20 us limit fails its
+row. A deliberately slowed VG_PA (an 8 us time constant) reads 39.1 us and fails
+(`runs/attempts/startup_vg_pa_slowed.startup.tt.txt`), where the former 20 us bench
+read 19.1 us and passed. With that rule the loop never calibrates against a bias that
+is still moving. The pa_cal bench itself releases RSTN
 at 495 ns to keep its run short. Its supplies ramp in 100 ns, and in a scratch deck of
 the reference and the bias block with those ramps (not kept) every bias node settled to
 0.5% by 250 ns at ss_cold and by 200 ns at the other corners.
