@@ -237,7 +237,11 @@ model. A merged sg13_lv device keeps only 1/192 of the fringe capacitance term, 
 shows less gate capacitance (about 0.19 pF with the earlier 2.5 um fingers), and a
 merged sg13_hv device sees its 35 ohm gate resistance once rather than shared by 192
 fingers. On the core's own bench at tt the merged netlist reads 0.33 dB below the
-schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 dBm).
+schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 dBm),
+each read 6 ns after the start. The bench now reads the output after the cascode gates
+have settled, over the last 8 periods of 60 ns with a drift check, and the merged
+netlist gives 17.955 dBm at tt, 16.587 at ss_hot and 19.230 at ff_cold against the
+row's 15.5 dBm (`signoff sim` of pa_core on the bench's own branch, before the merge).
 
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
