@@ -45,11 +45,13 @@ XLOAD CMPB CMP VDDC 0 sg13g2_buf_2
 .control
 save v(rfout) v(srf) v(cmp) v(vddc)
 let fc = fc_cs
-let tstep = 1/(40*fc)
+let tstep = 1/(20*fc)
 
 * SEARCH
 * Each trial is a 100 ns transient from the operating point at one RFOUT
-* amplitude. The detectors settle within the first strobe, and CMP is read
+* amplitude, with trap at 20 points a carrier period. At tt that reads the
+* balance within 0.001 dB of 40 points a period in half the CPU time, where gear
+* at 20 points a period moved it by 0.021 dB. The detectors settle within the first strobe, and CMP is read
 * 20 ns after the second. Read 5 ns after it, the balance came out 0.02 dB
 * higher, because near the balance the latch is slow to resolve. CMP is high
 * once RFOUT lies above the balance. The search spans 0.75 dB either side and
@@ -65,6 +67,7 @@ while k < trials
   let trial = (lower+upper)/2
   let amplitude = abal_cs*10^(trial/20)
   alter vamp dc = amplitude
+  option method=trap
   tran $&tstep 100n 0 $&tstep
   meas tran vsupply find v(vddc) at=95n
   meas tran vcmp find v(cmp) at=95n
@@ -81,7 +84,7 @@ while k < trials
 * last strobe
   linearize v(rfout) v(srf)
   let i1 = floor(74n/tstep)
-  let i0 = i1-799
+  let i0 = i1-399
   let tw = time[i0,i1]
   let yw = v(rfout)[i0,i1]
   let apin = sqrt(mean(yw*cos(2*pi*fc*tw))^2+mean(yw*sin(2*pi*fc*tw))^2)
