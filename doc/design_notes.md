@@ -34,6 +34,11 @@ prints (settling, detector pair, comparator) are in `doc/results.md` with their 
 - **VG_PA settled in 33 ns after the full code step.** The 1.35 pF centre-tap capacitor
   was larger than the centre tap needs. At 0.6 pF the full step settles to 1% in 21.5 ns.
 
+- **N43 floated at codes 0 to 7.** The driver DAC's B4 and B3 product node had no DC
+  path where both of its series switches are off. XT43E (gate B4N) now ties it to VDDC,
+  as the PA steering does for its own middle nodes. settle and codesweep moved by under
+  0.3 ns and 0.001 dB.
+
 ## Power stage and gain control at the corners
 
 The figures in this section come from scratch decks of the power stage alone or
@@ -231,6 +236,30 @@ target is named.
   (an earlier CI run that shared the machine with three other simulations did the
   same). Both benches now have a 75-minute limit, and CI is estimated at about 70 minutes.
 
+- **The start-up row could not fail.** The bench ended at 20 us and read VG_PA's final
+  value from its last 2 us, so a VG_PA with an 8 us time constant read 19.1 us and
+  passed. The bench now runs to 40 us and reads both final values from 36 to 40 us,
+  with a drift check against 28 to 32 us, and the same slowed VG_PA reads 39.1 us and
+  fails (`runs/attempts/startup_vg_pa_slowed.startup.tt.txt`).
+- **The core's analog row read its figure too early.** pa_core read the output 6 ns
+  after the start, 0.03 to 0.05 dB under the settled value, because the cascode gates'
+  DC feed (about 5 ns) was still settling. It now reads the last 8 periods of 60 ns and
+  gives no figure if they differ from 8 periods 9.8 ns earlier by more than 0.01 dB.
+- **The detector bias came from an ideal source.** det_cal fed the detector replica
+  from 10 uA, while the chip's detector bias follows the reference (5.6 to 11 uA over
+  the corners). The bench now takes VB_DET from cavpa_ref and cavpa_bias at the reset
+  code. Their 91 transistors doubled its CPU time, and trap at 20 points a carrier
+  period (0.001 dB from 40 points at tt) took it back. Reading CMP 5 ns after the
+  strobe instead of 20 ns moved the balance by 0.02 dB, since near balance the latch
+  resolves slowly, so the read stays at 20 ns.
+- **The benches' operating points fell back to stepping.** Newton does not reach the
+  reference's and the bias block's operating point from zero, so sparam, codesweep and
+  settle went through gmin or source stepping and, at ss_cold, ngspice's transient
+  operating point, on which sparam's AC runs then rested. Nodeset guesses on 28
+  reference and bias nodes (the mean of the four corners' solutions at code 0) give
+  direct convergence for sparam at every corner and code, and for codesweep and settle
+  at tt, ss_cold and ff_cold. codesweep and settle also check that the gate biases are
+  flat before their first reading.
 - **pa_cal spent its time on time points that the XSPICE bridges forced.** Profiled
   at tt over the first 300 ns of its deck, on one core of an idle machine (scratch decks
   from the run's own netlist, not kept): 932 equations, 64,911 accepted and 22,519
