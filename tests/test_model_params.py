@@ -330,7 +330,10 @@ def test_every_template_takes_its_values():
     for name, (params, cards) in values.items():
         deck = mp.render((mp.TEMPLATES / f"{name}.sp").read_text(), ["/h"], params, cards)
         assert "set num_threads=1" in deck
-        assert ".option method=gear reltol=1e-4" in deck
+        if name == "rf_table":
+            assert ".option reltol=1e-4 klu" in deck and "\noption method=trap\n" in deck
+        else:
+            assert ".option method=gear reltol=1e-4" in deck
 
 
 def test_drive_points_step_between_levels():

@@ -127,7 +127,7 @@ sample through the netlist that signoff gives it (`cavpa_meas/model_params.py`, 
 in `benches/model/`):
 
 - the RF path at codes 0, 8, 16, 24 and 31, with the drive stepped through -40, -20,
-  -16, -12, -9 and -6 dBm in 10 ns levels, integrated like the whole-circuit benches
+  -16, -12, -9 and -6 dBm in 16 ns levels, integrated like the whole-circuit benches
   (trap at an 8 ps step limit). A level whose output moves more than 0.05 dB over its
   last 5 ns fails the run. A mismatch sample holds only the calibration drive, for
   10 ns from the operating point, since only the calibrated output is judged there;

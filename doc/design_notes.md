@@ -323,6 +323,13 @@ target is named.
   from the calibration drive, the output over the last 5 ns of a 12 ns level still moved
   by 0.068 dB and the drift check failed the run. The sweep's levels last 14 ns.
 
+- **The table's 10 ns levels did not settle at ss_cold.** With trap, at code 0 the
+  -12 dBm level still rose by 0.07 dB over its last 5 ns, and the drift check failed
+  the run. After each step the output comes within 0.1 dB in about 4 ns and then
+  creeps up more slowly, and the -9 dBm level moves as much. The levels last 16 ns,
+  and agree at ss_cold then passes every drift check (`signoff sim` on commit 8ec6350
+  with this change).
+
 ## Calibration logic
 
 - **vlnggen named its output `.so`.** It takes the library name from the first source
