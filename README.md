@@ -26,85 +26,87 @@ gain at a fixed code moves less over the corners.
 
 ## Results
 
-The transistor figures below come from `signoff run signoff/cavpa.toml` in a working
-copy of commit ecc9608, with cavpa_pa and cavpa_det simulated from their extracted
-layouts and every other block from its schematic. No circuit has changed since. The
-figures of the model, the agreement, the logic and its flow, and of the mismatch run
-come from CI on a fresh clone of commit e87fb67, in which every other bench repeated
-these figures but pa_cal ran past its 40-minute limit at every corner (see Run time);
-its limit is now 75 minutes. Every locked row on the transistors is met at all four
-corners.
+Every figure below comes from CI on a fresh clone of commit cddcb7b (`.ci/run` with an
+empty HOME, exit 0), with cavpa_pa and cavpa_det simulated from their extracted layouts
+and every other block from its schematic. Every locked row on the transistors is met at
+all four corners. pa_cal, the model's RF table and the agreement loop now integrate
+with trap at an 8 ps step limit (`doc/design_notes.md`, Benches), which moved the small-signal gain by about +0.05 dB and the transistors' P1dB by up to
+-0.22 dB against the former runs (`runs/pa_cal_speed.txt`).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output power (dBm) | 10 to 12 | 11.15 | 11.10 | 11.06 | 11.00 |
+| calibrated output power (dBm) | 10 to 12 | 11.14 | 11.08 | 11.04 | 11.01 |
 | code after calibration |  | 17 | 29 | 20 | 8 |
-| output power at the reset code (dBm) | printed | 10.86 | 7.89 | 9.68 | 12.74 |
-| small-signal gain at the calibrated code (dB) | at least 20 | 27.48 | 28.52 | 26.37 | 27.23 |
-| PAE at the calibrated output (%) | at least 12 | 14.77 | 14.04 | 16.95 | 14.26 |
+| output power at the reset code (dBm) | printed | 10.86 | 7.88 | 9.66 | 12.73 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 27.52 | 28.57 | 26.43 | 27.27 |
+| PAE at the calibrated output (%) | at least 12 | 14.74 | 13.97 | 16.88 | 14.28 |
 | DC power at the calibrated output (mW) | at most 100 at tt | 88.1 | 91.6 | 75.1 | 88.1 |
 | peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.92 | 0.84 | 0.73 | 0.99 |
 | peak Vds, sg13_hv (V) | at most 3.3 | 1.43 | 1.51 | 1.45 | 1.38 |
-| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 9.05 | 7.77 | 4.73 | 1.54 |
+| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 9.04 | 7.77 | 4.73 | 1.54 |
 | greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
 | reference start-up (us) | at most 10 | 0.00 | 0.00 | 0.02 | 0.00 |
-| second harmonic, stretch (dBc) | at most -30 | -88.4 | -90.2 | -89.1 | -88.2 |
-| PAE at typical, stretch (%) | at least 20 | 14.77 |  |  |  |
+| second harmonic, stretch (dBc) | at most -30 | -89.3 | -90.5 | -89.0 | -87.1 |
+| PAE at typical, stretch (%) | at least 20 | 14.74 |  |  |  |
 
 The project's own rows hold the plan's budgets:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 16.90 | 14.70 | 16.30 | 18.24 |
-| P1dB at the calibrated code, transistors (dBm) | printed | 14.14 | 9.78 | 14.89 | 14.96 |
-| small-signal gain with margin (dB) | at least 22 | 27.48 | 28.52 | 26.37 | 27.23 |
-| expansion at the calibration drive (dB) | at most 4.3 | -0.31 | -1.40 | 0.70 | -0.21 |
+| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 16.89 | 14.69 | 16.30 | 18.24 |
+| P1dB at the calibrated code, pa_cal's sweep on the transistors (dBm) | printed | 13.92 | 9.55 | 14.85 | 14.86 |
+| small-signal gain with margin (dB) | at least 22 | 27.52 | 28.57 | 26.43 | 27.27 |
+| expansion at the calibration drive (dB) | at most 4.3 | -0.35 | -1.46 | 0.65 | -0.24 |
 | output at code 31 (dBm) | at least 13.2 | 14.39 | 11.42 | 13.87 | 15.78 |
 | output at code 0 (dBm) | at most 9.2 | 6.60 | 3.45 | 4.58 | 8.95 |
 | output at code 16 (dBm) | printed | 10.73 | 7.74 | 9.55 | 12.64 |
 | largest code step (dB) | at most 0.45 | 0.346 | 0.386 | 0.394 | 0.291 |
-| smallest code step (dB) | at least 0 | 0.143 | 0.108 | 0.157 | 0.123 |
+| smallest code step (dB) | at least 0 | 0.143 | 0.107 | 0.156 | 0.123 |
 | bias settling after the full code step (ns) | at most 40 | 23.9 | 29.7 | 30.0 | 20.9 |
-| VG_PA settled after VDDC (us) | at most 20 | 0.00 | 0.00 | 0.02 | 0.00 |
+| VG_PA settled after VDDC, read after 36 us (us) | at most 20 | 0.00 | 0.00 | 0.02 | 0.00 |
+| model against transistors at the transistors' code, calibration drive (dB) | at most 0.3 | 0.005 | 0.035 | 0.073 | 0.019 |
+| model against transistors at the transistors' code, P1dB (dB) | at most 0.3 | 0.093 | 0.162 | 0.010 | 0.014 |
 
-The rows on the model, the logic and its flow (CI of e87fb67). Model figures come from
-the real-number model with parameters from that run's block simulations.
+The rows on the model, the logic and its flow. Model figures come from the real-number
+model with parameters from the same run's block simulations.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output on the model (dBm) | printed | 11.00 | 11.18 | 11.15 | 11.14 |
-| code after calibration, model | | 17 | 30 | 21 | 9 |
-| output 1 dB compression point, model (dBm) | at least 12 | 14.54 | 10.13 | 15.11 | 15.34 |
-| model against the transistors' closed loop (dB) | at most 0.5 | 0.150 | 0.076 | 0.089 | 0.141 |
-| calibrated output of the transistors' loop in agree (dBm) | | 11.15 | 11.10 | 11.06 | 11.00 |
+| calibrated output on the model (dBm) | printed | 11.17 | 11.07 | 11.00 | 11.05 |
+| code after calibration, model | | 17 | 29 | 20 | 8 |
+| output 1 dB compression point, model (dBm) | at least 12 | 13.95 | 9.46 | 14.88 | 14.92 |
+| model against the transistors' closed loop (dB) | at most 0.5 | 0.025 | 0.005 | 0.043 | 0.041 |
+| calibrated output of the transistors' loop in agree (dBm) | | 11.14 | 11.08 | 11.04 | 11.01 |
+| P1dB of the transistors' sweep in agree, at their code (dBm) | | 14.04 | 9.62 | 14.89 | 14.93 |
 
 | row | limit | result |
 |---|---|---|
-| calibrated output on the model, 20 mismatch samples at tt (dBm) | 10 to 12 | 10.95 to 11.43 (codes 13 to 21) |
-| failed checks of the logic's bench around the model | 0 | 0 (3262 checks) |
-| unknown outputs after reset in Icarus | 0 | 0 (3509 readings) |
+| calibrated output on the model, 20 mismatch samples at tt (dBm) | 10 to 12 | 10.85 to 11.30 (codes 13 to 19) |
+| failed checks of the logic's bench around the model | 0 | 0 |
+| unknown outputs after reset in Icarus | 0 | 0 |
 | routing and antenna violations of the routed SAR | 0 | 0 |
 | worst setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.588 |
 | worst setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 0.189 |
 
 op1db is missed at ss_hot, where the loop lands with the power stage near compression
-(pa_cal's drive sweep on the transistors reads 9.78 dBm there). It stands in
-`signoff/pending` with no recorded attempt yet.
+(pa_cal's drive sweep on the transistors reads 9.55 dBm there). It stands in
+`signoff/pending` with no recorded attempt yet. The two P1dB figures on the transistors
+differ because pa_cal's sweep has its own levels (-30 to 0 dBm) and its own
+small-signal window, while agree's sweep uses the model table's levels.
 
 The mismatch rows hold over 20 fixed-seed samples at tt.
 
 | row | limit | result |
 |---|---|---|
 | comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.48 to +2.06 |
-| calibration error of the detector pair and comparator (dB) | within 0.4 | -0.10 to +0.21 |
-| drain swing of unit 1 against unit 2 (dB) | within 0.5 | -0.03 to +0.02 |
+| calibration error of the detector pair, comparator and their bias (dB) | within 0.4 | -0.15 to +0.23 |
+| drain swing of unit 1 against unit 2 (dB) | within 0.5 | -0.04 to +0.02 |
 | second harmonic of the two units (dBc) | at most -30 | -77.1 to -56.1 |
 | output of the two units at a fixed gate drive (dBm) | at least 11 | 13.86 to 14.14 |
 
 At the crossings of the specification's ranges (`signoff/cavpa_crossings.toml`: slow
 and cold, fast and hot at the low supplies, and passives against transistors) the
-least Rollett K is 4.73, at slow and cold (the `make crossings` records, which the
-crossing configuration repeats).
+least Rollett K is 4.73, at slow and cold, and abs(delta) is 0.89.
 
 Missed project row: the top of the code range at ss_hot (11.42 dBm at code 31 against
 13.2 dBm). The loop still lands inside the window there, at code 29, and four recorded
@@ -241,7 +243,7 @@ schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 d
 each read 6 ns after the start. The bench now reads the output after the cascode gates
 have settled, over the last 8 periods of 60 ns with a drift check, and the merged
 netlist gives 17.955 dBm at tt, 16.587 at ss_hot and 19.230 at ff_cold against the
-row's 15.5 dBm (`signoff sim` of pa_core on the bench's own branch, before the merge).
+row's 15.5 dBm (CI of commit cddcb7b).
 
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
@@ -250,37 +252,41 @@ row's 15.5 dBm (`signoff sim` of pa_core on the bench's own branch, before the m
 
 ## Run time
 
-CI takes about 70 minutes, over the 30-minute aim, because eight whole-circuit
-transients share the 8 cores: pa_cal's four corners and the agreement bench's four
-closed loops. pa_cal takes 27 to 29 minutes a corner on an otherwise idle machine (CI
-of commit ecc9608), and the agreement bench took 38 to 43 minutes a corner beside the
-others. In CI on a fresh clone of
-commit e87fb67 (nothing else running) the sign-off of `signoff/cavpa.toml` took 3974 s,
-with pa_cal stopped at its former 40-minute limit at every corner; with pa_cal
-finishing, the agreement bench's loops remain the longest runs, so the estimate of
-about 70 minutes for the whole of CI is not yet measured. The crossing configuration
-takes about 20 s and the two analog configurations about 40 s each.
+CI on a fresh clone of commit cddcb7b, with an empty HOME and nothing else running on
+the 8 cores, took 1531 s of wall time (25.5 minutes), and `make test` used
+169.6 CPU-minutes in all (user and system time of everything that it ran, from GNU
+time), within the 200 CPU-minutes that let a 2-core machine finish CI in under two
+hours. The ngspice runs summed from the run folders come to 165.4 CPU-minutes over
+142 runs (`make runtime`):
 
-| bench | runs in CI | wall time a run in CI of e87fb67 | budget |
-|---|---|---|---|
-| pa_cal | 4 corners | over 2400 s (stopped); 1618 to 1741 s alone | 6 min |
-| agree | 4 corners | 2299 to 2560 s | 8 min |
-| codesweep | 4 corners | 855 to 1059 s | |
-| model | 4 corners and 20 samples at tt | 96 to 462 s | 2 min |
-| det_cal | 20 samples at tt | 132 to 165 s | |
-| flow | once | 92 s | 5 min |
-| settle | 4 corners and the planted fault's 4 | 64 to 72 s | |
-| cmp_offset | 20 samples at tt and the planted fault's 20 | 33 to 45 s | |
-| sparam | 4 corners | 5 to 38 s | 1 min |
-| units | 20 samples at tt | 19 to 26 s | |
-| startup | 4 corners | 14 to 17 s | 1 min |
-| logic | once | 5 s | 1 min |
+| configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
+|---|---|---|---|---|---|
+| cavpa | model (4 corners, 20 samples at tt) | 24 | 35.7 | 62.3 | 221.4 |
+| cavpa | pa_cal | 4 | 33.3 | 491.9 | 505.5 |
+| cavpa | agree | 4 | 29.2 | 411.6 | 462.5 |
+| cavpa | det_cal (20 samples at tt) | 20 | 23.1 | 68.5 | 70.2 |
+| cavpa | codesweep | 4 | 21.4 | 296.2 | 355.2 |
+| cavpa | cmp_offset (20 samples at tt) | 20 | 6.7 | 18.9 | 21.8 |
+| cavpa | cmp_offset, fault cmp_load_length | 20 | 6.6 | 18.9 | 21.4 |
+| cavpa | units (20 samples at tt) | 20 | 3.4 | 9.9 | 10.9 |
+| cavpa | settle, fault bias_replica_resistor | 4 | 1.9 | 26.7 | 29.2 |
+| cavpa | settle | 4 | 1.8 | 26.6 | 28.4 |
+| cavpa | startup | 4 | 1.2 | 18.2 | 19.0 |
+| cavpa | sparam | 4 | 0.1 | 0.8 | 0.9 |
+| cavpa | flow | 1 | not ngspice (OpenROAD), 53 s wall | | |
+| cavpa | logic | 1 | not ngspice (Icarus), 2 s wall | | |
+| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 3 s wall | | |
+| cavpa_crossings | sparam | 4 | 0.1 | 0.7 | 0.9 |
+| cavpa_det | det | 3 | 0.7 | 13.8 | 14.4 |
+| cavpa_pa | pa_core | 3 | 0.2 | 3.7 | 3.9 |
 
-These are wall times of single-threaded runs on a fully loaded machine, read from
-each run folder's first and last file, so they exceed the CPU time of a run alone.
-pa_cal and the agreement bench's loop cover 1.55 us and 1.15 us of the whole circuit
-at 8 ps steps, and the model bench's corner runs simulate the RF path for 13 drive
-levels at five codes.
+The sign-off of `signoff/cavpa.toml` took 1220 s for its rows and 201 s for its planted
+faults. The other 4.2 CPU-minutes of `make test` are all that is not ngspice: the
+set-up, the tests, Icarus, OpenROAD, DRC, LVS, the extractions and the posts. pa_cal took 24 to 27 CPU-minutes a corner before its integration
+settings were changed (`runs/pa_cal_speed.txt`), and the agreement bench's loop now
+starts from the settled bias with RSTN released at 45 ns. These are CPU times of
+single-threaded runs that shared the 8 cores, so a run alone on an idle machine can
+take slightly less.
 
 ### How the table is made
 
@@ -291,20 +297,13 @@ planted fault's rerun. Every ngspice deck ends its control section with
 user and system time of that ngspice process from `/proc` (ngspice's own `rusage`
 times are wall-clock). A command bench that runs ngspice itself prints the same line
 once, with the sum over its ngspice runs from `getrusage`. The table has a row for each
-configuration and bench:
-
-| configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
-|---|---|---|---|---|---|
-
-It ends with the total CPU minutes of ngspice. A run folder with no CPU line is named as
+configuration and bench, and it ends with the total CPU minutes of ngspice. A run folder with no CPU line is named as
 having no CPU record, and the total is then marked incomplete. A garbled or repeated CPU
 line stops the script with an error. The logic bench (Icarus) and the flow (OpenROAD) run
 no ngspice and are listed with the wall time of their folder. CI prints the CPU time of
 the whole of `make test` (user and system, from GNU time) before the table, which also
 covers the set-up, DRC, LVS and extraction that the table leaves out.
 
-The figures above are wall times from earlier CI runs, and the table will replace them
-after the next clean-clone CI run.
 
 ## Layout of the repository
 
