@@ -321,10 +321,9 @@ yet, with the reason.
      - Blocks the planted circuit fault
      - The offset bench searches 40 mV either side. The planted fault
        cmp_load_length is caught by cmp_offset, and it moves the model's landing
-       at tt from code 17 (11.00 dBm) to code 18 (11.25 dBm).
-     - cmp_offset with the fault at 20 samples; model at tt on a patched copy
-       (run: 3 sigma of -12.8 mV under the fault; the model run is a scratch run, not
-       kept).
+       at tt from code 17 (11.17 dBm) to code 18 (11.41 dBm).
+     - cmp_offset with the fault at 20 samples (run: caught in CI); model at tt on a
+       patched copy (run: ``runs/model_fault.cmp_load_length.tt.txt``).
    * - R35
      - At ss_hot the loop lands with the power stage in compression, so the output
        1 dB compression point at the calibrated code is 10.1 dBm on the model and
