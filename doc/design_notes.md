@@ -234,7 +234,9 @@ target is named.
   beside the agreement bench's four whole-circuit loops, every core carried a
   whole-circuit transient, and pa_cal passed its 40-minute limit at every corner
   (an earlier CI run that shared the machine with three other simulations did the
-  same). Both benches now have a 75-minute limit, and CI is estimated at about 70 minutes.
+  same). Both benches had a 75-minute limit for a while. With pa_cal at about 9
+  CPU-minutes and the agreement loop starting from the settled bias, both now have
+  30 minutes, and CI on a fresh clone took 25.5 minutes (see the next notes).
 
 - **The start-up row could not fail.** The bench ended at 20 us and read VG_PA's final
   value from its last 2 us, so a VG_PA with an 8 us time constant read 19.1 us and
