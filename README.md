@@ -252,8 +252,9 @@ row's 15.5 dBm (CI of commit cddcb7b).
 
 ## Run time
 
-CI on a fresh clone of commit cddcb7b, with an empty HOME and nothing else running on
-the 8 cores, took 1531 s of wall time (25.5 minutes), and `make test` used
+CI on a fresh clone of commit cddcb7b, with an empty HOME on the 8-core machine, took
+1531 s of wall time (25.5 minutes). One code-sweep run outside CI shared the machine
+during CI's first minutes (its set-up and tests), and nothing else ran. `make test` used
 169.6 CPU-minutes in all (user and system time of everything that it ran, from GNU
 time), within the 200 CPU-minutes that let a 2-core machine finish CI in under two
 hours. The ngspice runs summed from the run folders come to 165.4 CPU-minutes over
