@@ -39,28 +39,17 @@ XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 ca
 XDET rfout refin vb_det detm detr vddc 0 cavpa_det
 
 * OPERATING POINT
-* Newton does not reach the reference's and the bias block's operating point
-* from zero by itself. ngspice then falls back to gmin or source stepping, and
-* at ss_cold to its transient operating point, which leaves latches where they
-* happen to stop. The guesses below, the mean of the four corners' solutions
-* at code 0 (PMOS gate nodes taken from VDDC down), let it converge directly at
-* every corner and code. The code-dependent steering nodes are left out.
-.nodeset v(pb)={vcore-0.60} v(nb)=0.36 v(vg_pa)=0.55 v(vg_drv)=0.55 v(vcas)={vdd} v(vb_det)=0.26
-.nodeset v(xref.ng)=0.43 v(xref.pg)={vcore-0.59} v(xref.pv)={vcore-0.60} v(xref.vc)=0.57 v(xref.x)=0.02
-.nodeset v(xref.xv)=0.38 v(xref.yv)=0.45 v(xref.d2)=0.23 v(xref.da)=0.26 v(xref.rs)=0.08 v(xref.ra)=0.08
-.nodeset v(xref.zn)=0.16
-.nodeset v(xbias.rep)=0.55 v(xbias.drv)=0.55 v(xbias.det)=0.26 v(xbias.ncb)=0.55 v(xbias.ps)={vcore-0.46}
-.nodeset v(xbias.nsb)={vcore-0.64} v(xbias.zb)=0.16 v(xbias.z3)=0.16 v(xbias.z4)=0.16 v(xbias.z43)=0.16
+.include benches/bias_nodeset.sp
 
 .control
 save v(rfout) v(vg_pa) v(vg_drv)
 tran 5p 1280n 0 10p
 
 * SETTLED START
-* The operating point can come from ngspice's transient fallback at the slow
-* and cold corner, so the gate biases must be flat at code 0 before the first
-* output is read: under 0.2 mV (about 5% of a driver code step) between
-* 5-15 ns and 25-35 ns.
+* An operating point from ngspice's transient fallback can leave the gate
+* biases moving, so they must be flat at code 0 before the first output is
+* read: under 0.2 mV (about 5% of a driver code step) between 5-15 ns and
+* 25-35 ns.
 meas tran vgpa_early avg v(vg_pa) from=5n to=15n
 meas tran vgpa_late avg v(vg_pa) from=25n to=35n
 meas tran vgdrv_early avg v(vg_drv) from=5n to=15n
