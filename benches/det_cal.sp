@@ -15,7 +15,7 @@ VB2 B2 0 0
 VB1 B1 0 0
 VB0 B0 0 0
 XREF PB NB VDDC 0 cavpa_ref
-XBIAS B4 B3 B2 B1 B0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC 0 cavpa_bias
+XBIAS B4 B3 B2 B1 B0 PB NB VG_PA VG_DRV VCAS VCP VB_DET VPA VDDC 0 cavpa_bias
 
 * RF SOURCES
 * VAMP sets RFOUT's open-circuit amplitude and is stepped by the search below.

@@ -32,15 +32,15 @@ Rload rfout 0 50
 * RF PATH AND BIAS
 XBALUN rfin inp inn vg_drv 0 cavpa_balun
 XDRV inp inn gp gn vg_pa vcas vpa 0 cavpa_drv
-XPA gp gn d1p d1n d2p d2n vcas 0 cavpa_pa
+XPA gp gn d1p d1n d2p d2n vcp 0 cavpa_pa
 XCOMB d1p d1n d2p d2n rfout vpa 0 cavpa_comb
 XREF pb nb vddc 0 cavpa_ref
-XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 cavpa_bias
+XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vcp vb_det vpa vddc 0 cavpa_bias
 XDET rfout refin vb_det detm detr vddc 0 cavpa_det
 XCMP detm detr 0 cmp vddc 0 cavpa_cmp
 
 .control
-save v(rfout) v(gp) v(gn) i(vpa) v(d1p) v(xpa.x1p) v(xpa.c1p)
+save v(rfout) v(gp) v(gn) i(vpa) v(d1p) v(xpa.x1p) v(vcp)
 tran 5p 220n 0 10p
 let gate = v(gp) - v(gn)
 compose drives values (-16) (-10) (-6) (-3) (0)
@@ -55,7 +55,7 @@ while level lt 5
   meas tran drain_min min v(d1p) from=$&start to=$&stop
   meas tran drain_max max v(d1p) from=$&start to=$&stop
   meas tran lv_drain_min min v(xpa.x1p) from=$&start to=$&stop
-  meas tran cascode_gate_max max v(xpa.c1p) from=$&start to=$&stop
+  meas tran cascode_gate_max max v(vcp) from=$&start to=$&stop
   let drive = drives[level]
   let pout = 10 * log10(vrms^2 / 50 / 1m)
   let supply_ma = -1000 * ipa

@@ -22,8 +22,8 @@ RSP SP GP 10
 RSN SN GN 10
 
 * CASCODE BIAS
-XRC VPA VCAS 0 rppd w=2u l=3.6u b=0
-XCC VCAS 0 cap_cmim w=58u l=58u
+XRC VPA VCP 0 rppd w=2u l=3.6u b=0
+XCC VCP 0 cap_cmim w=58u l=58u
 
 * LOADS
 * Each unit drives its own centre-tapped pair and a 150 ohm rppd across its
@@ -38,7 +38,7 @@ VS2 D2P R2 dc 0
 XRL2 R2 D2N 0 rppd w=14u l=8u b=0
 
 * DEVICE UNDER TEST
-XPA GP GN D1P D1N D2P D2N VCAS 0 cavpa_pa
+XPA GP GN D1P D1N D2P D2N VCP 0 cavpa_pa
 
 .control
 save v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)

@@ -12,7 +12,7 @@ XREF PB NB VDDC 0 cavpa_ref
 
 * LOAD
 * The bias block at the reset code (10000) loads PB as it does in the chip.
-XBIAS VDDC 0 0 0 0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC 0 cavpa_bias
+XBIAS VDDC 0 0 0 0 PB NB VG_PA VG_DRV VCAS VCP VB_DET VPA VDDC 0 cavpa_bias
 
 * CURRENT PROBE
 * One PMOS unit copies the reference current into a diode, and the meter sits

@@ -24,10 +24,10 @@ Rgp gps gp 25
 Rgn gns gn 25
 
 * POWER STAGE, COMBINER AND BIAS
-XPA gp gn d1p d1n d2p d2n vcas 0 cavpa_pa
+XPA gp gn d1p d1n d2p d2n vcp 0 cavpa_pa
 XCOMB d1p d1n d2p d2n rfout vpa 0 cavpa_comb
 XREF pb nb vddc 0 cavpa_ref
-XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 cavpa_bias
+XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vcp vb_det vpa vddc 0 cavpa_bias
 Rload rfout 0 50
 
 .control

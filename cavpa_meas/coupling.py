@@ -115,6 +115,28 @@ def inductance_matrix(windings):
     return names, coupling * np.outer(root, root)
 
 
+def winding_coupling(windings, groups):
+    """Coupling between whole windings, each a list of its inductors in series aiding.
+
+    groups maps a winding's name to its inductors. Returns {(name, name): k}.
+    """
+    names, matrix = inductance_matrix(windings)
+    index = {}
+    for winding, inductors in groups.items():
+        index[winding] = []
+        for inductor in inductors:
+            if inductor.lower() not in names:
+                raise MeasurementError(f"{windings.name}: no inductor {inductor}")
+            index[winding].append(names.index(inductor.lower()))
+
+    def mutual(first, second):
+        return float(matrix[np.ix_(index[first], index[second])].sum())
+
+    order = list(groups)
+    return {(first, second): mutual(first, second) / np.sqrt(mutual(first, first) * mutual(second, second))
+            for position, first in enumerate(order) for second in order[position + 1:]}
+
+
 @dataclass
 class Verdict:
     subcircuit: str

@@ -32,7 +32,7 @@ def parse_number(text, line_number):
 
 
 def format_number(value, suffix):
-    scaled = (value / SCALES[suffix]).normalize()
+    scaled = (value / SCALES[suffix]).quantize(Decimal("1e-6")).normalize()
     text = format(scaled, "f") if abs(scaled.adjusted()) < 12 else str(scaled)
     if "." in text:
         text = text.rstrip("0").rstrip(".")
@@ -119,8 +119,11 @@ def merge(group):
         nets.reverse()
     drain, source = nets[0], nets[-1]
 
+    # The device keeps its finger width with ng=1 and m fingers, so the kit
+    # counts gate resistance, fringe and body once a finger, as drawn. The
+    # junctions are given per finger, since m multiplies them.
     parameters = first["parameters"]
-    width, width_suffix = parse_number(parameters["w"], first["number"])
+    count = len(group)
     area_suffix = parse_number(parameters["ad"], first["number"])[1]
     perimeter_suffix = parse_number(parameters["pd"], first["number"])[1]
     values = OrderedDict()
@@ -128,18 +131,18 @@ def merge(group):
         if key in ("ng", "nf", "m"):
             continue
         values[key] = value
-    values["w"] = format_number(width * len(group), width_suffix)
-    values["ng"] = str(len(group))
+    values["ng"] = "1"
+    values["m"] = str(count)
     if len(nets) == 2:
-        values["ad"] = format_number(area[drain], area_suffix)
-        values["as"] = format_number(area[source], area_suffix)
-        values["pd"] = format_number(perimeter[drain], perimeter_suffix)
-        values["ps"] = format_number(perimeter[source], perimeter_suffix)
+        values["ad"] = format_number(area[drain] / count, area_suffix)
+        values["as"] = format_number(area[source] / count, area_suffix)
+        values["pd"] = format_number(perimeter[drain] / count, perimeter_suffix)
+        values["ps"] = format_number(perimeter[source] / count, perimeter_suffix)
     else:
         # drain and source on one net: half of it each
-        values["ad"] = values["as"] = format_number(area[drain] / 2, area_suffix)
-        values["pd"] = values["ps"] = format_number(perimeter[drain] / 2, perimeter_suffix)
-    order = ["w", "l", "ng", "ad", "as", "pd", "ps"]
+        values["ad"] = values["as"] = format_number(area[drain] / 2 / count, area_suffix)
+        values["pd"] = values["ps"] = format_number(perimeter[drain] / 2 / count, perimeter_suffix)
+    order = ["w", "l", "ng", "m", "ad", "as", "pd", "ps"]
     order += [key for key in values if key not in order]
     text = " ".join(f"{key}={values[key]}" for key in order)
     return f"{first['name']} {drain} {first['gate']} {source} {first['bulk']} {first['model']} {text}"
@@ -199,7 +202,7 @@ def merge_netlist(source_path, target_path):
     lines = [merge(groups[entry]) if isinstance(entry, tuple) else entry for entry in kept]
     with open(target_path, "w") as target:
         target.write("\n".join(lines) + "\n")
-    print(f"{subcircuit}: {fingers} fingers merged into {len(groups)} devices, written to {target_path}")
+    print(f"{subcircuit}: {fingers} fingers gathered into {len(groups)} devices of m fingers, written to {target_path}")
 
 
 if __name__ == "__main__":

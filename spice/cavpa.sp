@@ -3,12 +3,12 @@
 * RF PATH
 XBALUN RFIN INP INN VG_DRV VSS cavpa_balun
 XDRV INP INN GP GN VG_PA VCAS VPA VSS cavpa_drv
-XPA GP GN D1P D1N D2P D2N VCAS VSS cavpa_pa
+XPA GP GN D1P D1N D2P D2N VCP VSS cavpa_pa
 XCOMB D1P D1N D2P D2N RFOUT VPA VSS cavpa_comb
 
 * BIAS
 XREF PB NB VDDC VSS cavpa_ref
-XBIAS CODE4 CODE3 CODE2 CODE1 CODE0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC VSS cavpa_bias
+XBIAS CODE4 CODE3 CODE2 CODE1 CODE0 PB NB VG_PA VG_DRV VCAS VCP VB_DET VPA VDDC VSS cavpa_bias
 
 * CALIBRATION LOOP
 XDET RFOUT REFIN VB_DET DETM DETR VDDC VSS cavpa_det

@@ -1,4 +1,4 @@
-.subckt cavpa_bias B4 B3 B2 B1 B0 PB NB VG_PA VG_DRV VCAS VB_DET VPA VDDC VSS
+.subckt cavpa_bias B4 B3 B2 B1 B0 PB NB VG_PA VG_DRV VCAS VCP VB_DET VPA VDDC VSS
 
 * The code sets two currents from the reference unit (10 uA on PB and NB). The
 * driver replica takes a law near 1.4x for every eight codes, and the PA
@@ -123,6 +123,19 @@ XCD VG_DRV VSS cap_cmim w=20u l=20u                     ; 0.6 pF holds the balun
 * CASCODE GATE
 XRC VPA VCAS VSS rppd w=2u l=0.9u b=0                   ; about 0.16 kohm, so a code step leaves no slow tail on VCAS
 XCC VCAS VSS cap_cmim w=58u l=58u                       ; 5 pF returns the cascode gates' RF to ground
+
+* PA CASCODE GATE
+* A narrow finger of the PA cascode at the density of its current peak at
+* +11 dBm, over 0.25 V, sets VCP, so the sg13_lv drain under it keeps about
+* 0.25 V at the peak at every corner. At ss_hot the replica asks for more
+* than VPA, and the mirror's output device then runs in triode just below it.
+XNV ZV NB VSS VSS sg13_lv_nmos w=48u l=2u ng=24          ; 60 uA
+XCV NV NCB ZV VSS sg13_lv_nmos w=24u l=0.5u ng=24
+XPV NV NV VPA VPA sg13_hv_pmos w=40u l=0.45u ng=8
+XPVO VCP NV VPA VPA sg13_hv_pmos w=40u l=0.45u ng=8
+XMV VCP VCP VT VSS sg13_hv_nmos w=2.5u l=0.45u ng=1      ; 0.024 mA/um, as the 1920 um cascode at 46 mA
+XRV VT VSS VSS rppd w=0.5u l=8u b=0                     ; about 4 kohm, 0.25 V
+XCP VCP VSS cap_cmim w=58u l=58u                        ; 5 pF for the cascodes' common mode
 
 * DETECTOR BIAS
 XPB DET PB VDDC VDDC sg13_lv_pmos w=4u l=1u             ; 10 uA, one reference unit

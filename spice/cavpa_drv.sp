@@ -7,10 +7,9 @@ XM3 DP VCAS XP VSS sg13_hv_nmos w=720u l=0.45u ng=288   ; passes the top-code pe
 XM4 DN VCAS XN VSS sg13_hv_nmos w=720u l=0.45u ng=288
 
 * INTERSTAGE TRANSFORMER
-* Both windings are centre tapped. The halves couple 0.5, so 0.65 between
-* halves of different windings gives k = 0.75 between the whole windings.
-* The secondary steps down about 2.1:1 into the PA gates, whose coupled
-* cascode gates make them a lossy capacitive load.
+* Both windings are centre tapped. The halves couple 0.5, so 0.5625 between
+* halves of different windings gives k = 4 x 0.5625 / 3 = 0.75 between the
+* whole windings. The secondary steps down about 2.1:1 into the PA gates.
 LPA DP NPA 2.0n                       ; 6 nH differential primary
 RPA NPA VPA 3.83                      ; Q = 12 of the differential winding
 LPB VPA NPB 2.0n
@@ -21,10 +20,10 @@ LSB VG_PA NSB 0.45n
 RSB NSB GN 0.87
 KPAB LPA LPB 0.5
 KSAB LSA LSB 0.5
-KPASA LPA LSA 0.65
-KPASB LPA LSB 0.65
-KPBSA LPB LSA 0.65
-KPBSB LPB LSB 0.65
+KPASA LPA LSA 0.5625
+KPASB LPA LSB 0.5625
+KPBSA LPB LSA 0.5625
+KPBSB LPB LSB 0.5625
 
 * TUNING AND DAMPING
 XC1 DP DN cap_cmim w=8u l=8u          ; 0.1 pF with the cascode drains

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cavpa_meas import MeasurementError
-from cavpa_meas.coupling import check, spice_number
+from cavpa_meas.coupling import check, read_subcircuits, spice_number, winding_coupling
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -70,3 +70,36 @@ def test_project_transformers_are_passive(name):
     assert verdicts
     for verdict in verdicts:
         assert verdict.passive, (verdict.subcircuit, verdict.least_eigenvalue)
+
+
+# WHOLE-WINDING COUPLING OF THE PROJECT'S TRANSFORMERS
+TRANSFORMERS = [
+    ("cavpa_balun.sp", {"primary": ["LP"], "secondary": ["LSA", "LSB"]},
+     {("primary", "secondary"): 0.75}),
+    ("cavpa_drv.sp", {"primary": ["LPA", "LPB"], "secondary": ["LSA", "LSB"]},
+     {("primary", "secondary"): 0.75}),
+    ("cavpa_comb.sp", {"primary 1": ["L1A", "L1B"], "primary 2": ["L2A", "L2B"], "secondary": ["LS"]},
+     {("primary 1", "primary 2"): 0.5, ("primary 1", "secondary"): 0.75,
+      ("primary 2", "secondary"): 0.75}),
+]
+
+
+@pytest.mark.parametrize("name, groups, expected", TRANSFORMERS, ids=[entry[0] for entry in TRANSFORMERS])
+def test_whole_winding_coupling(name, groups, expected):
+    (windings,) = read_subcircuits(ROOT / "spice" / name).values()
+    coupling = winding_coupling(windings, groups)
+    assert set(coupling) == set(expected)
+    for pair, k in expected.items():
+        assert abs(coupling[pair] - k) <= 0.01, f"{name}: {pair} couple {coupling[pair]:.4f}, not {k}"
+
+
+def test_whole_winding_coupling_of_split_halves():
+    # two halves coupled 0.5 and each 0.65 to the other winding's halves: 4 x 0.65 / 3
+    text = (".subckt split A B C D\nL1 A X 1n\nL2 X B 1n\nL3 C Y 1n\nL4 Y D 1n\n"
+            "K12 L1 L2 0.5\nK34 L3 L4 0.5\nK13 L1 L3 0.65\nK14 L1 L4 0.65\nK23 L2 L3 0.65\n"
+            "K24 L2 L4 0.65\n.ends\n")
+    path = CASES / "split_halves_k065.sp"
+    assert path.read_text() == text
+    (windings,) = read_subcircuits(path).values()
+    coupling = winding_coupling(windings, {"one": ["L1", "L2"], "two": ["L3", "L4"]})
+    assert coupling[("one", "two")] == pytest.approx(4 * 0.65 / 3)

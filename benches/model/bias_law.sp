@@ -29,10 +29,10 @@ Rload rfout 0 50
 * sample gives the blocks that they share the same draws.
 XBALUN rfin inp inn vg_drv 0 cavpa_balun
 XDRV inp inn gp gn vg_pa vcas vpa 0 cavpa_drv
-XPA gp gn d1p d1n d2p d2n vcas 0 cavpa_pa
+XPA gp gn d1p d1n d2p d2n vcp 0 cavpa_pa
 XCOMB d1p d1n d2p d2n rfout vpa 0 cavpa_comb
 XREF pb nb vddc 0 cavpa_ref
-XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 cavpa_bias
+XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vcp vb_det vpa vddc 0 cavpa_bias
 
 .csparam stop_cs={32 * hold + 0.1n}
 

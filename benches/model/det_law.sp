@@ -25,7 +25,7 @@ Vb2 code2 0 0
 Vb1 code1 0 0
 Vb0 code0 0 0
 XREF pb nb vddc 0 cavpa_ref
-XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vb_det vpa vddc 0 cavpa_bias
+XBIAS code4 code3 code2 code1 code0 pb nb vg_pa vg_drv vcas vcp vb_det vpa vddc 0 cavpa_bias
 
 * RF SOURCES
 Vrfamp rfamp 0 PWL(0 {rf_low} {first} {rf_low} {first + 0.1n} {rf_mid} {first + level} {rf_mid}
