@@ -125,16 +125,17 @@ XRC VPA VCAS VSS rppd w=2u l=0.9u b=0                   ; about 0.16 kohm, so a 
 XCC VCAS VSS cap_cmim w=58u l=58u                       ; 5 pF returns the cascode gates' RF to ground
 
 * PA CASCODE GATE
-* A narrow finger of the PA cascode at the density of its current peak at
-* +11 dBm, over 0.25 V, sets VCP, so the sg13_lv drain under it keeps about
-* 0.25 V at the peak at every corner. At ss_hot the replica asks for more
-* than VPA, and the mirror's output device then runs in triode just below it.
-XNV ZV NB VSS VSS sg13_lv_nmos w=48u l=2u ng=24          ; 60 uA
-XCV NV NCB ZV VSS sg13_lv_nmos w=24u l=0.5u ng=24
-XPV NV NV VPA VPA sg13_hv_pmos w=40u l=0.45u ng=8
-XPVO VCP NV VPA VPA sg13_hv_pmos w=40u l=0.45u ng=8
-XMV VCP VCP VT VSS sg13_hv_nmos w=2.5u l=0.45u ng=1      ; 0.024 mA/um, as the 1920 um cascode at 46 mA
-XRV VT VSS VSS rppd w=0.5u l=8u b=0                     ; about 4 kohm, 0.25 V
+* A narrow finger of the PA cascode over 0.25 V sets VCP. It runs at the
+* density of the 46 mA peak that the sg13_lv device draws at the top code at
+* ss_hot, so the cascode passes that peak with its source near 0.25 V, and
+* VCP follows the corner. At ss_hot the replica asks for more than VPA, and
+* the 1:1 mirror's output device then sits in triode about 0.1 V below VPA.
+XNV ZV NB VSS VSS sg13_lv_nmos w=64u l=2u ng=32          ; 80 uA
+XCV NV NCB ZV VSS sg13_lv_nmos w=32u l=0.5u ng=32
+XPV NV NV VPA VPA sg13_hv_pmos w=160u l=0.45u ng=16
+XPVO VCP NV VPA VPA sg13_hv_pmos w=160u l=0.45u ng=16
+XMV VCP VCP VT VSS sg13_hv_nmos w=5u l=0.45u ng=1        ; 0.016 mA/um, as the 2880 um cascode at 46 mA
+XRV VT VSS VSS rppd w=0.5u l=6u b=0                     ; about 3.1 kohm, 0.25 V
 XCP VCP VSS cap_cmim w=58u l=58u                        ; 5 pF for the cascodes' common mode
 
 * DETECTOR BIAS

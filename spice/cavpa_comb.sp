@@ -32,8 +32,8 @@ K2AS L2A LS 0.65
 K2BS L2B LS 0.65
 
 * TUNING
-XC1 D1P D1N cap_cmim w=18u l=18u      ; 0.49 pF, resonates the primary with the cascode drains
-XC2 D2P D2N cap_cmim w=18u l=18u
+XC1 D1P D1N cap_cmim w=6u l=6u        ; TUNE
+XC2 D2P D2N cap_cmim w=6u l=6u
 XCS RFOUT VSS cap_cmim w=28u l=28u    ; 1.18 pF, sets the real part seen by the units
 
 .ends cavpa_comb

@@ -4,20 +4,22 @@
 * so the kit counts gate resistance and fringe once a finger, as the silicon has.
 
 * UNIT 1
-XM1P X1P GP VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=1 m=192   ; 720 um, the peak current at ss_hot
+XM1P X1P GP VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=1 m=192   ; 720 um
 XM1N X1N GN VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=1 m=192
-XM1PC D1P VCP X1P VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=192   ; 1920 um, 0.024 mA/um at the peak keeps X1P off the knee
-XM1NC D1N VCP X1N VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=192
+XM1PC D1P VCP X1P VSS sg13_hv_nmos w=15u l=0.45u ng=1 m=192   ; 2880 um, 0.016 mA/um at the 46 mA peak of the top code at ss_hot
+XM1NC D1N VCP X1N VSS sg13_hv_nmos w=15u l=0.45u ng=1 m=192
 
 * UNIT 2
 XM2P X2P GP VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=1 m=192
 XM2N X2N GN VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=1 m=192
-XM2PC D2P VCP X2P VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=192
-XM2NC D2N VCP X2N VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=192
+XM2PC D2P VCP X2P VSS sg13_hv_nmos w=15u l=0.45u ng=1 m=192
+XM2NC D2N VCP X2N VSS sg13_hv_nmos w=15u l=0.45u ng=1 m=192
 
 * CASCODE GATES
 * All four gates sit on VCP, so the differential and odd modes meet a virtual
-* ground there and only the common mode reaches the MIMs.
+* ground there and only the common mode reaches the MIMs. A series resistor
+* in each gate lets the gate follow its source and brought Rollett K from 9.0
+* down to 0.90 at tt.
 XCG1P VCP VSS cap_cmim w=54u l=37.5u                         ; 3.0 pF beside each cascode
 XCG1N VCP VSS cap_cmim w=54u l=37.5u
 XCG2P VCP VSS cap_cmim w=54u l=37.5u
