@@ -6,7 +6,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 DESIGN_BENCHES := detpair cmp cal codesweep drivesweep headroom settle cmp_offset det_cal units
 
-.PHONY: all setup logic pa_cal model agree logic-bench flow datasheet test pytest logic-test signoff runtime $(DESIGN_BENCHES) attempt crossings layout layout-png extract clean FORCE
+.PHONY: all setup logic pa_cal model model-mismatch agree logic-bench flow datasheet test pytest logic-test signoff runtime $(DESIGN_BENCHES) attempt crossings fingers layout layout-png extract clean FORCE
 
 all: pa_cal
 
@@ -43,6 +43,15 @@ pa_cal: setup
 # MODEL AND LOGIC AT ONE CORNER
 model agree: setup
 	$(SIGNOFF) sim signoff/cavpa.toml $@ --corner $(CORNER) --out build/sim/$@.$(CORNER)
+
+# The model's fixed-seed mismatch run at ss_hot, where the top of the code
+# range is nearest the balance.
+model-mismatch: runs/model_mismatch.ss_hot.txt
+
+runs/model_mismatch.%.txt: setup FORCE
+	mkdir -p runs
+	echo "# Written by make model-mismatch: the model bench over 20 fixed-seed samples at $*" > $@
+	$(SIGNOFF) sim signoff/cavpa.toml model --corner $* --samples 20 --out build/sim/model_mismatch.$* | tee -a $@
 
 logic-bench:
 	bash model/run_logic.sh
@@ -156,6 +165,23 @@ extract: $(MERGED)
 $(MERGED): build/layout/cavpa_pa.gds layout/extract.toml layout/merge_fingers.py | $(VENV_READY)
 	$(SIGNOFF) extract layout/extract.toml cavpa_pa
 	python3 layout/merge_fingers.py build/extracted/cavpa_pa.spice $@
+
+# FINGER BY FINGER
+# sparam at tt and ff_cold on Magic's own netlist of the core, one device a
+# finger, beside the same runs on the signed-off view.
+FINGER_RUNS := $(foreach corner,tt ff_cold,runs/fingers/sparam_fingers.$(corner).txt runs/fingers/sparam_signed.$(corner).txt)
+
+fingers: $(FINGER_RUNS)
+
+runs/fingers/sparam_fingers.%.txt: $(MERGED) setup FORCE
+	mkdir -p runs/fingers
+	echo "# Written by make fingers: Magic's finger-by-finger netlist of the core" > $@
+	$(SIGNOFF) sim benches/fingers.toml sparam --corner $* --out build/fingers/fingers.$* | tee -a $@
+
+runs/fingers/sparam_signed.%.txt: $(MERGED) setup FORCE
+	mkdir -p runs/fingers
+	echo "# Written by make fingers: the signed-off view of the core (signoff/cavpa.toml)" > $@
+	$(SIGNOFF) sim signoff/cavpa.toml sparam --corner $* --out build/fingers/signed.$* | tee -a $@
 
 layout-png: $(GDS)
 	python3 layout/snapshot.py build/layout/cavpa_det.gds doc/cavpa_det_layout.png

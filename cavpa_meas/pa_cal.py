@@ -13,6 +13,7 @@ from .wrdata import read_wrdata
 REQUIRED = ("time", "rfout", "rfsrc", "rstn", "done", "code4", "code3", "code2", "code1",
             "code0", "vpa", "ipa", "vcore", "icore")
 FAMILIES = ("vds_lv_", "vds_hv_")
+PA_LV_DRAIN = "vds_lv_pa_"
 STEADY = 0.9      # of the drive amplitude, below which the step has begun
 STEPPED = 0.5     # below which the drive has stepped down
 
@@ -97,6 +98,14 @@ def measure(path, f0=2.44e9, rload=50.0, rsource=50.0, periods=40, startup_ns=10
         peaks[family] = float(magnitudes[worst])
         notes.append(f"worst {family}peak from column {names[worst]}")
 
+    # POWER-STAGE HEADROOM
+    # The least sg13_lv drain voltage of the power stage, reached at its current peak
+    headroom = sorted(name for name in columns if name.startswith(PA_LV_DRAIN))
+    if headroom:
+        lv_drain_min = float(min(np.min(window[name]) for name in headroom))
+    else:
+        notes.append(f"no {PA_LV_DRAIN}* column, so pa_lv_drain_min_v is not measured")
+
     # DRIVE STEP
     # The step is placed to within one carrier period, so one period of margin is kept
     # when it is checked against the calibrated window.
@@ -169,6 +178,8 @@ def measure(path, f0=2.44e9, rload=50.0, rsource=50.0, periods=40, startup_ns=10
         "done_ns": float(done_rise * 1e9),
         "expansion_db": float(dbm(pout) - dbm(pav) - gain),
     }
+    if headroom:
+        figures["pa_lv_drain_min_v"] = lv_drain_min
     if len(levels) < 2:
         notes.append("no drive sweep after the small-signal window, so psat_dbm and "
                      "op1db_dbm are not measured")

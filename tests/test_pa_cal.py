@@ -244,3 +244,19 @@ def test_node_voltage_headers_are_read_by_node_name(short_run, wrdata):
                for name, values in short_run.columns().items()}
     figures, _notes = measure(wrdata(columns), **short_run.options())
     check_known(figures, 52.7)
+
+
+# POWER-STAGE HEADROOM
+
+def test_power_stage_lv_drain_minimum(short_run, wrdata):
+    columns = short_run.columns()
+    columns["vds_lv_pa_1p"] = columns.pop("vds_lv_xpa_m1")      # 0.6 + 0.5 cos: down to 0.1 V
+    columns["vds_lv_pa_1n"] = columns["vds_lv_pa_1p"] + 0.05
+    figures, _notes = measure(wrdata(columns), **short_run.options())
+    assert figures["pa_lv_drain_min_v"] == pytest.approx(0.1, abs=0.005)
+
+
+def test_no_power_stage_column_gives_no_headroom(short_run, wrdata):
+    figures, notes = measure(wrdata(short_run.columns()), **short_run.options())
+    assert "pa_lv_drain_min_v" not in figures
+    assert "no vds_lv_pa_* column, so pa_lv_drain_min_v is not measured" in notes
