@@ -149,8 +149,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py | $(VENV
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1
 	python3 layout/finish_gds.py build/layout/$*_magic.gds $@
 
-# Magic extracts the core finger by finger. The fingers are merged back into
-# the kit's multi-finger devices, which simulate about ten times faster.
+# Magic extracts the core finger by finger. Each device's fingers are gathered
+# into one instance of m fingers, which simulates about ten times faster.
 extract: $(MERGED)
 
 $(MERGED): build/layout/cavpa_pa.gds layout/extract.toml layout/merge_fingers.py | $(VENV_READY)

@@ -27,16 +27,15 @@ proc stack {from to x1 y1 x2 y2} {
 # Four columns at one pitch, in the order 1P 2P 2N 1N, so both units share
 # the centroid on the axis and the N half mirrors the P half. Each column has
 # its sg13_hv device across the full pitch, the sg13_lv device below it on the
-# outer side, and the coupling MIM with the cascode gate feed on the inner side.
-# The VSS bus runs along the bottom and the drains leave at the top, where the
-# neutralisation MIMs and the two cross-coupled gate rails are placed.
+# outer side, and the VCP decoupling MIM below it on the inner side. The VSS
+# bus runs along the bottom and the drains leave at the top.
 set pitch 166.0
 set lv_w 3.75                 ;# lv finger width
-set cap_w 54.0                ;# coupling MIM across the column
-set cap_l 37.5                ;# coupling MIM along the column
-set res_l 2.0                 ;# cascode gate feed length
+set hv_w 15.0                 ;# hv finger width
+set cap_w 54.0                ;# VCP MIM across the column
+set cap_l 37.5                ;# VCP MIM along the column
 set lv_y 0.0
-set hv_y 13.0
+set hv_y 13.0                 ;# centre of a 5 um hv finger, which fixes the gate side
 set lv_offset 30.72           ;# aligns the two guard rings on the outer side
 set lv_pitch 0.51
 set hv_pitch 0.83
@@ -44,11 +43,22 @@ set fingers 192
 set left [expr {-2 * $pitch}]
 set right [expr {2 * $pitch}]
 
-# The lv fingers grow downwards from a fixed gate side, so only the source
-# straps, the ring and the VSS plate below them move with the finger width.
-# The coupling MIM hangs from the hv gate strap, and the bus clears it.
+# The lv fingers grow downwards and the hv fingers upwards from fixed gate
+# sides, so only the straps, rings and plates beyond the fingers move with the
+# finger widths.
 set lv_base [expr {$lv_y + 1.25 - $lv_w}]
-set bus_top [expr {$hv_y - 4.6 - $cap_l - 2.4}]
+set hv_centre [expr {$hv_y - 2.5 + $hv_w / 2.0}]
+set hv_end [expr {$hv_y - 2.5 + $hv_w}]
+
+# VCP runs on Metal3 along the hv gate bars and rises to the MIM of each
+# column. The stack's Metal5 must clear the MIM's bottom plate, which is on
+# VSS, so the MIM hangs 1.2 um below the stack.
+set vcp_bottom [expr {$lv_y + 4.8}]
+set vcp_top [expr {$hv_y - 2.525}]
+set stack_bottom [expr {$hv_y - 6.0}]
+set stack_top [expr {$hv_y - 2.7}]
+set cap_top [expr {$stack_bottom - 1.2}]
+set bus_top [expr {$cap_top - $cap_l - 2.4}]
 
 # VSS BUS
 set bus_bottom [expr {$bus_top - 7.5}]
@@ -59,14 +69,18 @@ rect via5 [expr {$left + 0.5}] [expr {$bus_bottom + 0.5}] [expr {$right - 0.5}] 
 rect metal6 $left $bus_bottom $right $bus_top
 pin VSS metal6 0 [expr {$bus_top - 3.75}]
 
-# VCAS LINE
-rect metal2 $left [expr {$lv_y + 2.4}] $right [expr {$lv_y + 3.0}]
-pin VCAS metal2 [expr {$left + 1.0}] [expr {$lv_y + 2.7}]
+# VCP LINE
+# Metal3 along the hv gate bars, and TopMetal2 over the four MIMs
+set trunk_bottom [expr {$cap_top - 12.0}]
+rect metal3 $left $vcp_bottom $right $vcp_top
+rect metal7 $left $trunk_bottom $right $stack_top
+pin VCP metal7 [expr {$left + 2.0}] [expr {($trunk_bottom + $stack_top) / 2.0}]
 
 # One column. Positions across the column are given as u from the hv device's
 # centre towards the MIM side; side is +1 when that is towards +x.
-proc column {hv_x side lv_name hv_name cap_name res_name drain} {
-    global lv_y lv_w lv_base hv_y lv_offset lv_pitch hv_pitch fingers cap_w cap_l bus_top res_l
+proc column {hv_x side lv_name hv_name cap_name drain} {
+    global lv_y lv_w lv_base hv_y hv_w hv_centre hv_end lv_offset lv_pitch hv_pitch fingers \
+        cap_w cap_l cap_top bus_top stack_bottom stack_top trunk_bottom
     set x [list apply {{hv_x side u} {expr {$hv_x + $side * $u}}} $hv_x $side]
     set lv_x [{*}$x [expr {-$lv_offset}]]
     set lv_half [expr {$fingers / 2 * $lv_pitch + 0.1}]
@@ -82,7 +96,7 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
     set lv_centre [expr {($lv_y + 1.25 + $lv_base) / 2.0}]
     place sg13_lv_nmos $lv_name $lv_x $lv_centre w $lv_w l 0.13 nf $fingers conn_gates 1 guard 1 topc 1 botc 0 \
         set_y_to_guard 0.5
-    place sg13_hv_nmos $hv_name $hv_x $hv_y w 5 l 0.45 nf $fingers conn_gates 1 guard 1 topc 0 botc 1 \
+    place sg13_hv_nmos $hv_name $hv_x $hv_centre w $hv_w l 0.45 nf $fingers conn_gates 1 guard 1 topc 0 botc 1 \
         set_y_to_guard 0.6 viasrc 90 viadrn 90
 
     # lv straps: sources on even stripes below, drains on odd stripes above
@@ -97,15 +111,18 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
         }
     }
 
-    # hv straps: sources on even stripes below, drains on odd stripes above
-    rect metal3 $hv_l [expr {$hv_y - 2.135}] $hv_r [expr {$hv_y - 0.1}]
-    rect metal3 $hv_l [expr {$hv_y + 0.15}] $hv_r [expr {$hv_y + 2.325}]
+    # hv straps: sources on even stripes over the lower half, drains on odd
+    # stripes over the upper half
+    # At 90% via coverage the kit draws the source stripes 0.4 um lower than
+    # the drain stripes, so each via row keeps 0.1 um from its stripe's end.
+    rect metal3 $hv_l [expr {$hv_y - 2.135}] $hv_r [expr {$hv_centre - 0.1}]
+    rect metal3 $hv_l [expr {$hv_centre + 0.15}] $hv_r [expr {$hv_end - 0.175}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set stripe [expr {$hv_x + ($k - $fingers / 2) * $hv_pitch}]
         if {$k % 2 == 0} {
-            rect via2 [expr {$stripe - 0.1}] [expr {$hv_y - 2.05}] [expr {$stripe + 0.1}] [expr {$hv_y - 0.2}]
+            rect via2 [expr {$stripe - 0.1}] [expr {$hv_y - 1.95}] [expr {$stripe + 0.1}] [expr {$hv_centre - 0.2}]
         } else {
-            rect via2 [expr {$stripe - 0.1}] [expr {$hv_y + 0.25}] [expr {$stripe + 0.1}] [expr {$hv_y + 2.25}]
+            rect via2 [expr {$stripe - 0.1}] [expr {$hv_centre + 0.25}] [expr {$stripe + 0.1}] [expr {$hv_end - 0.35}]
         }
     }
 
@@ -134,100 +151,43 @@ proc column {hv_x side lv_name hv_name cap_name res_name drain} {
 
     # X plate on Metal4, lv drains up to hv sources
     rect via3 $lv_l [expr {$lv_y + 0.15}] $lv_r [expr {$lv_y + 0.95}]
-    rect metal4 $lv_l [expr {$lv_y + 0.1}] $lv_r [expr {$hv_y - 0.35}]
-    rect via3 $hv_l [expr {$hv_y - 2.0}] $hv_r [expr {$hv_y - 0.4}]
-    rect metal4 $hv_l [expr {$hv_y - 2.1}] $hv_r [expr {$hv_y - 0.35}]
+    rect metal4 $lv_l [expr {$lv_y + 0.1}] $lv_r [expr {$hv_centre - 0.35}]
+    rect via3 $hv_l [expr {$hv_y - 2.0}] $hv_r [expr {$hv_centre - 0.4}]
+    rect metal4 $hv_l [expr {$hv_y - 2.1}] $hv_r [expr {$hv_centre - 0.35}]
 
-    # drain: Metal4 plate, Metal5 and a TopMetal1 strap to the top edge
-    rect via3 $hv_l [expr {$hv_y + 0.35}] $hv_r [expr {$hv_y + 2.2}]
-    rect metal4 $hv_l [expr {$hv_y + 0.3}] $hv_r [expr {$hv_y + 5.0}]
-    rect via4 $hv_l [expr {$hv_y + 3.6}] $hv_r [expr {$hv_y + 4.9}]
-    rect metal5 $hv_l [expr {$hv_y + 3.5}] $hv_r [expr {$hv_y + 8.0}]
-    rect via5 [expr {$hv_l + 0.5}] [expr {$hv_y + 4.5}] [expr {$hv_r - 0.5}] [expr {$hv_y + 7.5}]
-    rect metal6 $hv_l [expr {$hv_y + 4.0}] $hv_r [expr {$hv_y + 14.0}]
-    pin $drain metal6 $hv_x [expr {$hv_y + 12.0}]
+    # drain: Metal4, Metal5 and TopMetal1 over the drain half, up past the ring
+    set drain_top [expr {$hv_end + 2.5}]
+    rect via3 $hv_l [expr {$hv_centre + 0.35}] $hv_r [expr {$hv_end - 0.3}]
+    stack 4 6 $hv_l [expr {$hv_centre + 0.3}] $hv_r $drain_top
+    pin $drain metal6 $hv_x [expr {$drain_top - 2.0}]
 
-    # gate straps on Metal3 over both gate bars
+    # gate bars up to Metal3
     rect via2 [expr {$lv_l + 0.3}] [expr {$lv_y + 1.275}] [expr {$lv_r - 0.3}] [expr {$lv_y + 1.475}]
     rect via2 [expr {$hv_l + 0.3}] [expr {$hv_y - 2.725}] [expr {$hv_r - 0.3}] [expr {$hv_y - 2.525}]
-    rect metal3 $hv_l [expr {$hv_y - 4.6}] $hv_r [expr {$hv_y - 2.525}]
 
-    # coupling MIM, top plate from the gate strap through a TopMetal1 bridge
+    # VCP MIM, top plate up to the VCP line, bottom plate down to the bus
     set cap_u [expr {26.0 + $cap_w / 2.0}]
-    place cap_cmim $cap_name [{*}$x $cap_u] [expr {$hv_y - 4.6 - $cap_l / 2.0}] w $cap_w l $cap_l wmax 75 lmax 75
-    stack 3 5 [{*}$x 21.0] [expr {$lv_y + 1.7}] [{*}$x 23.0] [expr {$lv_y + 3.7}]
-    rect via5 [{*}$x 21.4] [expr {$lv_y + 2.1}] [{*}$x 22.6] [expr {$lv_y + 3.3}]
-    rect metal6 [{*}$x 20.6] [expr {$lv_y + 1.4}] [{*}$x 30.0] [expr {$lv_y + 4.0}]
-    rect metal3 [{*}$x 39.0] [expr {$hv_y - 6.5}] [{*}$x 45.0] [expr {$hv_y - 4.6}]
-    stack 3 5 [{*}$x 39.2] [expr {$hv_y - 6.3}] [{*}$x 44.8] [expr {$hv_y - 5.0}]
-
-    # cascode gate feed from the VCAS line
-    # The top head stays clear of the gate rail below it, and a Metal2 tail
-    # joins the bottom head to the VCAS line.
-    set res_u 66.0
-    set res_half [expr {$res_l / 2.0}]
-    set head [expr {$lv_y + 6.98}]
-    set res_y [expr {$head - $res_half}]
-    place rppd $res_name [{*}$x $res_u] $res_y w 0.5 l $res_l bar 0 guard 0
-    set res_x [{*}$x $res_u]
-    rect metal2 [expr {$res_x - 0.2}] [expr {$lv_y + 2.4}] [expr {$res_x + 0.2}] [expr {$res_y - $res_half - 0.08}]
-    rect metal2 [expr {$res_x - 0.2}] [expr {$head + 0.08}] [expr {$res_x + 0.2}] [expr {$head + 0.48}]
-    rect via2 [expr {$res_x - 0.1}] [expr {$head + 0.18}] [expr {$res_x + 0.1}] [expr {$head + 0.38}]
-    rect metal3 [expr {$res_x - 0.3}] $head [expr {$res_x + 0.3}] [expr {$hv_y - 4.0}]
+    place cap_cmim $cap_name [{*}$x $cap_u] [expr {$cap_top - $cap_l / 2.0}] w $cap_w l $cap_l wmax 75 lmax 75
+    stack 3 6 [{*}$x 26.2] $stack_bottom [{*}$x [expr {25.8 + $cap_w}]] $stack_top
+    rect metal6 [{*}$x 26.2] [expr {$cap_top - 1.0}] [{*}$x [expr {25.8 + $cap_w}]] $stack_top
+    rect via6 [{*}$x 26.7] [expr {$trunk_bottom + 0.5}] [{*}$x [expr {25.3 + $cap_w}]] [expr {$stack_top - 0.5}]
+    rect metal5 [{*}$x 25.4] $bus_top [{*}$x [expr {26.6 + $cap_w}]] [expr {$cap_top - $cap_l}]
 
     return [list $lv_l $lv_r]
 }
 
 # COLUMNS
-column [expr {-1.5 * $pitch}] 1 M1P M1PC CC1P RC1P D1P
-column [expr {-0.5 * $pitch}] 1 M2P M2PC CC2P RC2P D2P
-column [expr {0.5 * $pitch}] -1 M2N M2NC CC2N RC2N D2N
-column [expr {1.5 * $pitch}] -1 M1N M1NC CC1N RC1N D1N
+column [expr {-1.5 * $pitch}] 1 M1P M1PC CG1P D1P
+set inner_p [column [expr {-0.5 * $pitch}] 1 M2P M2PC CG2P D2P]
+set inner_n [column [expr {0.5 * $pitch}] -1 M2N M2NC CG2N D2N]
+column [expr {1.5 * $pitch}] -1 M1N M1NC CG1N D1N
 
 # GP AND GN
-# Each runs on Metal3 from its edge over the lv gate bars of its half, up to
-# the inner column's MIM bridge.
-set gate_end [expr {-0.5 * $pitch + 23.0}]
-rect metal3 $left [expr {$lv_y + 1.275}] $gate_end [expr {$lv_y + 4.2}]
-rect metal3 [expr {-$gate_end}] [expr {$lv_y + 1.275}] $right [expr {$lv_y + 4.2}]
+# Each runs on Metal3 from its edge over the lv gate bars of its half.
+rect metal3 $left [expr {$lv_y + 1.275}] [lindex $inner_p 1] [expr {$lv_y + 4.2}]
+rect metal3 [lindex $inner_n 0] [expr {$lv_y + 1.275}] $right [expr {$lv_y + 4.2}]
 pin GP metal3 [expr {$left + 1.0}] [expr {$lv_y + 3.8}]
 pin GN metal3 [expr {$right - 1.0}] [expr {$lv_y + 3.8}]
-
-# NEUTRALISATION
-# Each MIM sits on its own drain strap, top plate to the drain, and its bottom
-# plate rises on Metal5 to the opposite gate's rail on TopMetal2. The rails run
-# above the MIMs and never over a drain, so the wiring in parallel with each
-# MIM is mostly its own plate margin, the same in all four. GP rises at the
-# left edge and GN at the right.
-set neut_y 35.6
-set edge 338.0
-set gp_rail {46.0 49.0}
-set gn_rail {52.0 55.0}
-
-proc neutraliser {name hv_x rail} {
-    global hv_y neut_y
-    lassign $rail rail_bottom rail_top
-    place cap_cmim $name $hv_x $neut_y w 14 l 14 wmax 40 lmax 40
-    rect metal6 [expr {$hv_x - 6.8}] [expr {$hv_y + 14.0}] [expr {$hv_x + 6.8}] $neut_y
-    rect metal5 [expr {$hv_x - 2.0}] [expr {$neut_y + 7.0}] [expr {$hv_x + 2.0}] $rail_bottom
-    stack 5 7 [expr {$hv_x - 2.0}] $rail_bottom [expr {$hv_x + 2.0}] $rail_top
-}
-
-neutraliser CN1N [expr {-1.5 * $pitch}] $gn_rail
-neutraliser CN2N [expr {-0.5 * $pitch}] $gn_rail
-neutraliser CN2P [expr {0.5 * $pitch}] $gp_rail
-neutraliser CN1P [expr {1.5 * $pitch}] $gp_rail
-
-# gate risers on TopMetal2 at the cell's edges, and the rails
-foreach {side rail} [list -1 $gp_rail 1 $gn_rail] {
-    lassign $rail rail_bottom rail_top
-    set outer [expr {$side * $edge}]
-    set inner [expr {$side * ($edge - 3.0)}]
-    rect metal3 $outer [expr {$lv_y + 1.275}] [expr {$side * 332.0}] [expr {$lv_y + 4.2}]
-    stack 3 7 $outer [expr {$lv_y + 1.275}] $inner [expr {$lv_y + 4.2}]
-    rect metal7 $outer [expr {$lv_y + 1.275}] $inner $rail_top
-    rect metal7 $outer $rail_bottom [expr {-$side * (1.5 * $pitch + 2.0)}] $rail_top
-}
 
 # OUTPUT
 select top cell

@@ -182,7 +182,7 @@ the reference and the bias block with those ramps (not kept) every bias node set
 | `make runtime` | prints the run-time table of the last `make test` or `make signoff` from the run folders under `build/signoff/` (see Run time) |
 | `make clean` | removes `build/`, the environment included |
 | `make layout` | draws cavpa_det and cavpa_pa with Magic into `build/layout/` |
-| `make extract` | extracts cavpa_pa with Magic and merges each device's fingers back for simulation |
+| `make extract` | extracts cavpa_pa with Magic and gathers each device's fingers into one instance of m fingers for simulation |
 | `make layout-png` | redraws the two layout pictures in `doc/` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
 | `make attempt PATCH=... BENCH=... CORNER=...` | applies a recorded attempt's patch to a copy of the committed tree, runs one bench there and keeps the record under `runs/attempts/` |
@@ -230,24 +230,42 @@ generators (`layout/`). Each has a configuration of kind analog with one row on 
 block alone (`signoff/cavpa_pa.toml`, `signoff/cavpa_det.toml`), and both are
 simulated from their extracted layouts (capacitance only) in `signoff/cavpa.toml`.
 
-Magic extracts each ng=192 device of the power stage as 192 one-finger devices, which
-makes the whole-circuit transients about ten times slower. `make extract` merges each
-device's fingers back into one ng=192 device and keeps every extracted capacitor, and
-the configurations sign off on that netlist, which signoff matches against the
-schematic and checks for Magic's capacitance. The two views differ through the kit's
-model. A merged sg13_lv device keeps only 1/192 of the fringe capacitance term, so it
-shows less gate capacitance (about 0.19 pF with the earlier 2.5 um fingers), and a
-merged sg13_hv device sees its 35 ohm gate resistance once rather than shared by 192
-fingers. On the core's own bench at tt the merged netlist reads 0.33 dB below the
-schematic (17.92 against 18.25 dBm) and Magic's netlist 1.0 dB above it (19.24 dBm),
-each read 6 ns after the start. The bench now reads the output after the cascode gates
-have settled, over the last 8 periods of 60 ns with a drift check, and the merged
-netlist gives 17.955 dBm at tt, 16.587 at ss_hot and 19.230 at ff_cold against the
-row's 15.5 dBm (CI of commit cddcb7b).
+The core is drawn as four columns in the order 1P 2P 2N 1N, so both units share the
+centroid. Each column holds one sg13_hv cascode (192 fingers of 15 um) across the full
+pitch, with its sg13_lv device (192 fingers of 3.75 um) below it on the outer side and
+its 3.0 pF VCP MIM below it on the inner side. The drains leave at the top on TopMetal1,
+and the lv sources and the MIMs' bottom plates go down to the VSS bus along the bottom
+edge. Every cascode gate bar is strapped along its length to a Metal3 VCP line, which
+rises through a 54 um wide via stack to its own column's MIM, and a TopMetal2 line over
+the four MIMs joins the columns. From Magic's sheet resistances, the Metal3 from the far
+end of a gate bar to its stack is 1.6 ohm, and the TopMetal2 line is 0.44 ohm from end
+to end. The core measures 664 by 69.6 um.
+
+| port | layer | place |
+|---|---|---|
+| GP, GN | Metal3 | left and right edges, over the lv gate bars of each half |
+| D1P, D2P, D2N, D1N | TopMetal1 | top edge, over each cascode |
+| VCP | TopMetal2 | line across the cell over the MIMs, labelled at the left edge |
+| VSS | TopMetal1 | bus along the bottom edge |
+
+Magic extracts each device of the core as 192 one-finger devices, which makes the
+whole-circuit transients about ten times slower. `make extract` gathers each device's
+fingers into one instance with the finger width, ng=1 and m=192, as the schematic writes
+it, and keeps every extracted capacitor. The configurations sign off on that netlist,
+which signoff matches against the schematic and checks for Magic's capacitance. The kit's
+subcircuits pass m to the model as a multiplier, so the gathered device counts the
+sg13_hv gate resistance and the sg13_lv fringe capacitance once a finger, as Magic's
+netlist does. On the core's own bench at tt Magic's netlist reads 19.543 dBm in 512
+CPU-seconds of ngspice, and the schematic 19.281 dBm. The bench reads the output after
+the cascode gates have settled, over the last 8 periods of 60 ns with a drift check, and
+the gathered netlist gives 19.545 dBm at tt (3.7 CPU-seconds), 18.024 at ss_hot and
+20.871 at ff_cold against the row's 15.5 dBm. Of the extracted wiring, 0.50 pF sits
+across each cascode from drain to source. It grows with the finger width and was
+0.19 pF with 5 um fingers.
 
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
-| cavpa_pa | 63,544 | 3,598 | `doc/cavpa_pa_layout.png` |
+| cavpa_pa | 46,214 | 5,507 | `doc/cavpa_pa_layout.png` |
 | cavpa_det | 13,255 | 194 | `doc/cavpa_det_layout.png` |
 
 ## Run time
