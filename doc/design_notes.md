@@ -295,6 +295,26 @@ target is named.
   percentage point and the peak Vds by at most 0.002 V, and the second harmonic, near
   the numerical floor at -88 to -90 dBc, by up to 1.1 dB (`runs/pa_cal_speed.txt`).
   pa_cal now takes about 9 CPU-minutes a corner, down from 24 to 27.
+- **The kick bench's second transient started from a false operating point.** After
+  one transient, an `alter` and a new `tran` (or `op`) put the drains at -0.02 V and
+  7.5 V at the start while every bias node was right, and the drains took about 1 ns
+  to come back to 1.48 V. A `reset` before each case gives the operating point of a
+  fresh run (1.483 V at code 31 in both). The reset also drops the altered sources and
+  the options set in the control section, so the deck sets them again after it.
+- **The kick bench's late windows hold only rounding.** On the schematic every mode
+  that a kick excites rings at 2.0 to 2.5 GHz (differential, Q of 2 to 6), near 4.2
+  GHz (odd, Q of 8 to 9) or near 7 GHz (common mode of the drain kick, Q of 6 to 14),
+  and reaches the numerical floor 10 to 20 ns after the kick, before the middle
+  window. The floor is 0.01 to 0.3 pV RMS in a 10 ns window, both in runs with no kick
+  and in the late windows, and it is the same with reltol at 1e-4 and 1e-6. It is
+  rounding shaped by the tanks, so it wanders by up to three times between windows,
+  and late against middle reads 0.4 to 2.0 at tt, ff_cold and ss_hot. A 200 ns run at
+  ss_hot and code 0 shows that floor flat after both kicks. The gate kick does not
+  excite the odd mode of the symmetric schematic, whose reference window then holds
+  rounding too (0.03 pV), so its late against reference reads 0.6 to 1.4. Only the
+  common mode of the gate kick stays above the floor, a bias recovery at 0.3 to 0.5
+  GHz whose remainder after the moving average reads 3.0e-6 to 4.6e-6 of its reference
+  at 40 to 50 ns.
 
 ## Model
 
