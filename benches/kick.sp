@@ -4,7 +4,8 @@ cavpa power-stage ringing after a current kick into a gate and a drain
 * the bench and no RF drive. Each case starts from the operating point and
 * puts 1 mA for 100 ps into one node at 5 ns, and the post reads how the
 * drains ring down over the next 50 ns. The runs end 1 ns later than that,
-* because the post's moving average is centred.
+* because the post's moving average is centred. A run with a pulse of zero
+* at each code gives the post the solver's floor in the same windows.
 
 .option klu
 
@@ -59,7 +60,16 @@ set wr_singlescale
 * 0.4 uV in the common mode of the drain kick. What is left in the late
 * windows is rounding, about 0.1 pV, and reltol=1e-4 leaves the same.
 foreach code 0 31
-  foreach node gp d1p
+  foreach case floor gp d1p
+    * ngspice's if does not compare strings, so strcmp finds the unkicked case
+    strcmp unkicked $case floor
+    if $unkicked eq 0
+      set node = gp
+      set amplitude = 0
+    else
+      set node = $case
+      set amplitude = 1m
+    end
     reset
     option method=trap reltol=1e-6 vntol=1e-9
     let level = @vcore[dc] * $code / 31
@@ -68,9 +78,9 @@ foreach code 0 31
     alter vb2 dc = level
     alter vb1 dc = level
     alter vb0 dc = level
-    alter @ikick_{$node}[pulse] = [ 0 1m 5n 10p 10p 100p 1 ]
+    alter @ikick_{$node}[pulse] = [ 0 $amplitude 5n 10p 10p 100p 1 ]
     tran 2.5p 56n 0 2.5p
-    wrdata kick_{$node}_code{$code}.dat v(d1p) v(d1n) v(d2p) v(d2n)
+    wrdata kick_{$case}_code{$code}.dat v(d1p) v(d1n) v(d2p) v(d2n)
     destroy all
   end
 end

@@ -14,7 +14,9 @@ SAMPLES = 100                   # points a carrier period on the resampled grid
 MAX_STEP = 10e-12               # coarsest step that still resolves 10 GHz
 QUIET = 10e-6                   # most that a drain may move before the kick
 
-CASES = [("gp", 0), ("d1p", 0), ("gp", 31), ("d1p", 31)]
+CODES = (0, 31)
+NODES = ("gp", "d1p")
+CASES = [(node, code) for code in CODES for node in NODES]
 DRAINS = ("d1p", "d1n", "d2p", "d2n")
 MODES = {
     "differential": (1, -1, 1, -1),
@@ -27,10 +29,19 @@ MODES = {
 REFERENCE = (2e-9, 12e-9)
 MIDDLE = (22e-9, 32e-9)
 LATE = (40e-9, 50e-9)
+WINDOWS = {"reference": REFERENCE, "middle": MIDDLE, "late": LATE}
+
+# RESOLUTION
+EXCITED = 1000                  # least reference against the floor
+RESOLVED = 10                   # floors that stand in for a quieter middle window
 
 
 def case_name(node, code):
     return f"{node}_code{code}"
+
+
+def floor_name(code):
+    return f"floor_code{code}"
 
 
 def read_case(path, kick=KICK):
@@ -93,35 +104,86 @@ def window_rms(after, residual, window):
     return float(np.sqrt(np.mean(residual[inside] ** 2)))
 
 
-def measure(cases, kick=KICK):
-    """Late ringing against the reference and middle windows, for every case and mode.
+def mode_windows(columns, kick=KICK):
+    """RMS of each mode's ringing in each window."""
+    drains = [columns[drain] for drain in DRAINS]
+    windows = {}
+    for mode, signs in MODES.items():
+        values = sum(sign * drain for sign, drain in zip(signs, drains))
+        after, residual = ringing(columns["time"], values, kick)
+        windows[mode] = {window: window_rms(after, residual, span)
+                         for window, span in WINDOWS.items()}
+    return windows
 
-    cases maps a case name to its columns. Returns the figures in print order.
+
+def measure(cases, floors, kick=KICK):
+    """Decay and growth of every mode that a case excites, against the unkicked run.
+
+    cases maps (node, code) to a kicked run's columns, floors maps a code to the
+    unkicked run's. Returns the figures in print order and the pairs that were
+    not excited, as (node, code, mode, reference against the floor).
     """
+    floor = {}
+    for code, columns in floors.items():
+        floor[code] = mode_windows(columns, kick)
+        for mode, windows in floor[code].items():
+            for window, rms in windows.items():
+                if rms == 0:
+                    raise MeasurementError(
+                        f"{floor_name(code)}, {mode} mode: the floor is exactly zero "
+                        f"in the {window} window")
+
     figures = {}
+    for code in sorted(floor):
+        for mode in MODES:
+            for window in WINDOWS:
+                figures[f"code{code}_{mode}_floor_{window}_pv"] = floor[code][mode][window] * 1e12
+
     decay = []
     growth = []
-    for name, columns in cases.items():
-        drains = [columns[drain] for drain in DRAINS]
-        for mode, signs in MODES.items():
-            values = sum(sign * drain for sign, drain in zip(signs, drains))
-            after, residual = ringing(columns["time"], values, kick)
-            reference, middle, late = (window_rms(after, residual, window)
-                                       for window in (REFERENCE, MIDDLE, LATE))
+    resolution = []
+    quiet = []
+    excited_modes = {code: set() for code in floor}
+    for (node, code), columns in cases.items():
+        name = case_name(node, code)
+        for mode, windows in mode_windows(columns, kick).items():
+            reference, middle, late = (windows[window] for window in WINDOWS)
             if reference == 0 or middle == 0:
                 raise MeasurementError(
                     f"{name}, {mode} mode: no ringing in the reference or middle window")
 
+            noise = floor[code][mode]
+            excitation = reference / noise["reference"]
             figures[f"{name}_{mode}_reference_uv"] = reference * 1e6
+            figures[f"{name}_{mode}_middle_uv"] = middle * 1e6
             figures[f"{name}_{mode}_late_uv"] = late * 1e6
+            figures[f"{name}_{mode}_excitation"] = excitation
+            if excitation < EXCITED:
+                quiet.append((node, code, mode, excitation))
+                continue
+
+            # A middle window under ten floors says nothing of growth, so ten floors stand in
+            excited_modes[code].add(mode)
+            resolved = RESOLVED * noise["late"]
             figures[f"{name}_{mode}_decay"] = late / reference
-            figures[f"{name}_{mode}_growth"] = late / middle
+            figures[f"{name}_{mode}_growth"] = late / max(middle, resolved)
             decay.append(late / reference)
-            growth.append(late / middle)
+            growth.append(late / max(middle, resolved))
+            resolution.append(resolved / reference)
+
+    for code, modes in excited_modes.items():
+        for mode in MODES:
+            if mode not in modes:
+                ratios = ", ".join(f"{node} {ratio:.3g}" for node, other_code, other_mode, ratio
+                                   in quiet if (other_code, other_mode) == (code, mode))
+                raise MeasurementError(
+                    f"{mode} mode: no case excites it at code {code} (reference against "
+                    f"the floor: {ratios}, at least {EXCITED} needed)")
 
     figures["decay_max"] = max(decay)
     figures["growth_max"] = max(growth)
-    return figures
+    figures["resolution_max"] = max(resolution)
+    return figures, quiet
 
 
 def main(argv=None):
@@ -132,16 +194,19 @@ def main(argv=None):
                         help="run folder, $SIGNOFF_DIR when set (default: the current one)")
     args = parser.parse_args(argv)
 
+    folder = Path(args.dir)
     try:
-        cases = {}
-        for node, code in CASES:
-            name = case_name(node, code)
-            cases[name] = read_case(Path(args.dir) / f"kick_{name}.dat")
-        figures = measure(cases)
+        floors = {code: read_case(folder / f"kick_{floor_name(code)}.dat") for code in CODES}
+        cases = {(node, code): read_case(folder / f"kick_{case_name(node, code)}.dat")
+                 for node, code in CASES}
+        figures, quiet = measure(cases, floors)
     except MeasurementError as error:
         print(f"kick: {error}", file=sys.stderr)
         return 1
 
+    for node, code, mode, excitation in quiet:
+        print(f"not excited: {case_name(node, code)} {mode} mode, "
+              f"reference {excitation:.3g} times the floor")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

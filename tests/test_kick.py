@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cavpa_meas import MeasurementError
-from cavpa_meas.kick import CASES, PERIOD, case_name, read_case, ringing
+from cavpa_meas.kick import CASES, CODES, MODES, PERIOD, case_name, read_case, ringing
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = Path(__file__).resolve().parent / "cases" / "make_kick_cases.py"
@@ -29,6 +29,10 @@ def records(tmp_path_factory):
 
 
 def place(folder, records, kind, leave_out=()):
+    for code in CODES:
+        name = f"floor_code{code}"
+        if name not in leave_out:
+            shutil.copy(records / f"kick_{name}.dat", folder / f"kick_{name}.dat")
     for node, code in CASES:
         name = case_name(node, code)
         if name not in leave_out:
@@ -44,7 +48,11 @@ def run_module(folder):
 def figures_of(result):
     assert result.returncode == 0, result.stderr
     return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines())}
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def not_excited(result):
+    return [line for line in result.stdout.splitlines() if line.startswith("not excited: ")]
 
 
 def expected(mode):
@@ -57,7 +65,9 @@ def expected(mode):
 # KNOWN ANSWERS
 
 def test_decaying_ring_passes(tmp_path, records):
-    figures = figures_of(run_module(place(tmp_path, records, "decaying")))
+    result = run_module(place(tmp_path, records, "decaying"))
+    figures = figures_of(result)
+    assert not not_excited(result)
     for node, code in CASES:
         for mode in made.RINGS:
             decay, growth = expected(mode)
@@ -70,15 +80,56 @@ def test_decaying_ring_passes(tmp_path, records):
     assert figures["growth_max"] <= GROWTH_LIMIT
 
 
-def test_growing_ring_fails_growth(tmp_path, records):
+def test_growing_ring_fails_decay_and_growth(tmp_path, records):
     place(tmp_path, records, "decaying")
     shutil.copy(records / "kick_growing.dat", tmp_path / "kick_d1p_code31.dat")
     figures = figures_of(run_module(tmp_path))
     assert figures["growth_max"] > GROWTH_LIMIT
     assert figures["growth_max"] == figures["d1p_code31_differential_growth"]
     assert figures["decay_max"] > DECAY_LIMIT
+    assert figures["decay_max"] == figures["d1p_code31_differential_decay"]
     assert figures["gp_code31_differential_growth"] == pytest.approx(
         expected("differential")[1], rel=0.03)
+
+
+def test_growth_from_far_below_the_reference_fails(tmp_path, records):
+    place(tmp_path, records, "settled")
+    shutil.copy(records / "kick_creeping.dat", tmp_path / "kick_gp_code0.dat")
+    figures = figures_of(run_module(tmp_path))
+    assert figures["growth_max"] == figures["gp_code0_differential_growth"]
+    assert figures["growth_max"] == pytest.approx(np.exp(18e-9 * np.pi * 2.3e9 / 200), rel=0.05)
+    assert figures["decay_max"] <= DECAY_LIMIT
+
+
+def test_noise_in_the_late_and_middle_windows_passes(tmp_path, records):
+    result = run_module(place(tmp_path, records, "settled"))
+    figures = figures_of(result)
+    assert not not_excited(result)
+    for node, code in CASES:
+        for mode in MODES:
+            name = f"{case_name(node, code)}_{mode}"
+            # Late against middle alone would fail here
+            assert figures[f"{name}_late_uv"] > 1.5 * figures[f"{name}_middle_uv"]
+    assert figures["growth_max"] < 0.5
+    assert figures["decay_max"] < 1e-4
+
+
+def test_mode_excited_by_the_other_case_passes(tmp_path, records):
+    place(tmp_path, records, "decaying")
+    for code in CODES:
+        shutil.copy(records / "kick_symmetric.dat", tmp_path / f"kick_gp_code{code}.dat")
+    result = run_module(tmp_path)
+    figures = figures_of(result)
+    lines = not_excited(result)
+    assert [line.split(",")[0] for line in lines] == [
+        "not excited: gp_code0 odd mode", "not excited: gp_code31 odd mode"]
+    for code in CODES:
+        assert figures[f"gp_code{code}_odd_excitation"] < 10
+        assert f"gp_code{code}_odd_decay" not in figures
+        assert f"gp_code{code}_odd_growth" not in figures
+        assert f"d1p_code{code}_odd_decay" in figures
+    assert figures["decay_max"] <= DECAY_LIMIT
+    assert figures["growth_max"] <= GROWTH_LIMIT
 
 
 def test_slow_settle_is_removed(tmp_path, records):
@@ -102,6 +153,31 @@ def test_moving_average_keeps_the_carrier_and_drops_a_settle():
 
 
 # FAILURES
+
+def test_mode_excited_by_no_case_fails(tmp_path, records):
+    result = run_module(place(tmp_path, records, "symmetric"))
+    assert result.returncode == 1
+    assert "odd mode: no case excites it at code 0" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_floor_fails(tmp_path, records):
+    place(tmp_path, records, "decaying", leave_out=("floor_code31",))
+    result = run_module(tmp_path)
+    assert result.returncode == 1
+    assert "kick_floor_code31.dat: no such file" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_zero_floor_fails(tmp_path, records):
+    place(tmp_path, records, "decaying")
+    time = np.arange(0, made.END, made.STEP)
+    made.write_record(tmp_path / "kick_floor_code0.dat", time,
+                      made.drains(0 * time, 0 * time, 0 * time))
+    result = run_module(tmp_path)
+    assert result.returncode == 1
+    assert "floor_code0, differential mode: the floor is exactly zero" in result.stderr
+
 
 def test_missing_file_fails(tmp_path, records):
     place(tmp_path, records, "decaying", leave_out=("gp_code31",))
@@ -149,6 +225,7 @@ def test_drift_before_the_kick_fails(tmp_path, records):
 
 
 def test_mode_without_ringing_fails(tmp_path, records):
+    place(tmp_path, records, "decaying")
     time = np.arange(0, made.END, made.STEP)
     flat = made.drains(made.ring(time, *made.RINGS["differential"]), 0 * time, 0 * time)
     for node, code in CASES:
