@@ -45,8 +45,8 @@ save v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
 let fc = 2.44e9
 let tstep = 1/(40*fc)
 
-* The cascode gates' DC level follows the drive through a 5 ns feed, and the
-* output creeps up by 0.04 dB between 6 and 60 ns at tt.
+* VCP settles through the 0.5 kohm feed and its MIMs in a few ns, and the
+* drift check below shows that it has.
 tran $&tstep 60n 0 $&tstep
 linearize v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
 

@@ -33,7 +33,7 @@ WINDOWS = {"reference": REFERENCE, "middle": MIDDLE, "late": LATE}
 
 # RESOLUTION
 EXCITED = 1000                  # least reference against the floor
-RESOLVED = 10                   # floors that stand in for a quieter middle window
+RESOLVED = 100                  # floors that stand in for a quieter middle window
 
 
 def case_name(node, code):

@@ -2,14 +2,14 @@
 
 * PRIMARY 1
 L1A D1P N1A 0.9n                      ; 2.7 nH differential, about 150 ohm per unit after tuning
-R1A N1A VPA 1.73                      ; Q = 12 of the differential winding
-L1B VPA N1B 0.9n
+R1A N1A CT1 1.73                      ; Q = 12 of the differential winding
+L1B CT1 N1B 0.9n
 R1B N1B D1N 1.73
 
 * PRIMARY 2
 L2A D2P N2A 0.9n
-R2A N2A VPA 1.73
-L2B VPA N2B 0.9n
+R2A N2A CT2 1.73
+L2B CT2 N2B 0.9n
 R2B N2B D2N 1.73
 
 * SECONDARY
@@ -30,6 +30,16 @@ K1AS L1A LS 0.65                      ; 0.65 * sqrt(2 / 1.5) = 0.75 to the secon
 K1BS L1B LS 0.65
 K2AS L2A LS 0.65
 K2BS L2B LS 0.65
+
+* CENTRE TAPS
+* Only the common mode of each unit flows in its centre tap. The neutralising
+* MIMs double the common-mode coupling from drain to cascode source, and the
+* common mode near 5 GHz then rang up to 0.3 V with the taps on VPA. 10 ohm
+* beside 0.5 nH in each tap damps it and passes the DC.
+LCT1 CT1 VPA 0.5n
+RCT1 CT1 VPA 10
+LCT2 CT2 VPA 0.5n
+RCT2 CT2 VPA 10
 
 * TUNING
 XC1 D1P D1N cap_cmim w=6u l=6u        ; TUNE

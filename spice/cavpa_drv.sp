@@ -26,9 +26,9 @@ KPBSA LPB LSA 0.5625
 KPBSB LPB LSB 0.5625
 
 * TUNING AND DAMPING
-XC1 DP DN cap_cmim w=8u l=8u          ; 0.1 pF with the cascode drains
+XC1 DP DN cap_cmim w=10u l=10u        ; 0.15 pF with the cascode drains centres the interstage on 2.44 GHz
 XR1 DP DN VSS rppd w=2u l=6u b=0      ; 0.9 kohm holds the primary's Q down
-XR2 GP GN VSS rppd w=2u l=0.9u b=0    ; about 0.17 kohm damps the gate network, which the PA's feedback turns negative
+XR2 GP GN VSS rppd w=2u l=0.7u b=0    ; 126 ohm damps the gate network and sets the gain at code 10000
 XCW1 GP VSS cparasitic c=20f          ; 200 um gate feed to both PA units
 XCW2 GN VSS cparasitic c=20f
 

@@ -25,4 +25,17 @@ XCG1N VCP VSS cap_cmim w=54u l=37.5u
 XCG2P VCP VSS cap_cmim w=54u l=37.5u
 XCG2N VCP VSS cap_cmim w=54u l=37.5u
 
+* NEUTRALISATION
+* Each cascode's drain and source stripes couple about 0.5 pF along its 15 um
+* fingers. With the gate on an AC ground that capacitance and the source node
+* make a divider, and the cascode then shows negative conductance at its drain
+* (Rollett K of -52 on the extracted core, the odd mode oscillating). A MIM
+* from each drain to the other side's source node of the same unit cancels it
+* for the differential and odd modes, for the least abs(S12) at 2.44 GHz on
+* the extracted core.
+XCN1P D1N X1P cap_cmim w=18u l=18u                          ; 0.5 pF
+XCN1N D1P X1N cap_cmim w=18u l=18u
+XCN2P D2N X2P cap_cmim w=18u l=18u
+XCN2N D2P X2N cap_cmim w=18u l=18u
+
 .ends cavpa_pa
