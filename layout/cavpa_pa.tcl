@@ -28,7 +28,9 @@ proc stack {from to x1 y1 x2 y2} {
 # the centroid on the axis and the N half mirrors the P half. Each column has
 # its sg13_hv device across the full pitch, the sg13_lv device below it on the
 # outer side, and the VCP decoupling MIM below it on the inner side. The VSS
-# bus runs along the bottom and the drains leave at the top.
+# bus runs along the bottom and the drains leave at the top. Each column's
+# cross MIM lies over its own X plate on the outer side, and the other side's
+# drain reaches it on a TopMetal2 track over the drain straps.
 set pitch 166.0
 set lv_w 3.75                 ;# lv finger width
 set hv_w 15.0                 ;# hv finger width
@@ -60,6 +62,21 @@ set stack_top [expr {$hv_y - 2.7}]
 set cap_top [expr {$stack_bottom - 1.2}]
 set bus_top [expr {$cap_top - $cap_l - 2.4}]
 
+# Cross MIMs and drain tracks
+# The cross MIM grows outwards from a fixed inner edge, so neut_w alone tunes
+# it (0.5 pF at 18 um, room up to about 80 um). Its length fills the height
+# between the VSS strips and the drain strap. The tracks keep 5 um above the
+# foot of the drain straps, because a track nearer the strap edge couples to
+# the X plates below it.
+set neut_w 18.0               ;# cross MIM across the column
+set neut_l 18.0               ;# cross MIM along the column
+set neut_edge 8.0             ;# inner edge, from the hv centre
+set neut_top [expr {$hv_centre - 3.3}]
+set spur_bottom [expr {$stack_top + 2.0}]
+set track_w 2.5
+set track_base [expr {$hv_centre + 5.3}]
+set strap_top [expr {$track_base + 4 * ($track_w + 2.0) - 1.5}]
+
 # VSS BUS
 set bus_bottom [expr {$bus_top - 7.5}]
 rect metal4 $left $bus_bottom $right $bus_top
@@ -80,7 +97,7 @@ pin VCP metal7 [expr {$left + 2.0}] [expr {($trunk_bottom + $stack_top) / 2.0}]
 # centre towards the MIM side; side is +1 when that is towards +x.
 proc column {hv_x side lv_name hv_name cap_name drain} {
     global lv_y lv_w lv_base hv_y hv_w hv_centre hv_end lv_offset lv_pitch hv_pitch fingers \
-        cap_w cap_l cap_top bus_top stack_bottom stack_top trunk_bottom
+        cap_w cap_l cap_top bus_top stack_bottom stack_top trunk_bottom strap_top
     set x [list apply {{hv_x side u} {expr {$hv_x + $side * $u}}} $hv_x $side]
     set lv_x [{*}$x [expr {-$lv_offset}]]
     set lv_half [expr {$fingers / 2 * $lv_pitch + 0.1}]
@@ -155,11 +172,13 @@ proc column {hv_x side lv_name hv_name cap_name drain} {
     rect via3 $hv_l [expr {$hv_y - 2.0}] $hv_r [expr {$hv_centre - 0.4}]
     rect metal4 $hv_l [expr {$hv_y - 2.1}] $hv_r [expr {$hv_centre - 0.35}]
 
-    # drain: Metal4, Metal5 and TopMetal1 over the drain half, up past the ring
+    # drain: Metal4, Metal5 and TopMetal1 over the drain half, up past the ring,
+    # and TopMetal1 on under the four drain tracks
     set drain_top [expr {$hv_end + 2.5}]
     rect via3 $hv_l [expr {$hv_centre + 0.35}] $hv_r [expr {$hv_end - 0.3}]
     stack 4 6 $hv_l [expr {$hv_centre + 0.3}] $hv_r $drain_top
-    pin $drain metal6 $hv_x [expr {$drain_top - 2.0}]
+    rect metal6 $hv_l $drain_top $hv_r $strap_top
+    pin $drain metal6 $hv_x [expr {$strap_top - 1.0}]
 
     # gate bars up to Metal3
     rect via2 [expr {$lv_l + 0.3}] [expr {$lv_y + 1.275}] [expr {$lv_r - 0.3}] [expr {$lv_y + 1.475}]
@@ -181,6 +200,57 @@ column [expr {-1.5 * $pitch}] 1 M1P M1PC CG1P D1P
 set inner_p [column [expr {-0.5 * $pitch}] 1 M2P M2PC CG2P D2P]
 set inner_n [column [expr {0.5 * $pitch}] -1 M2N M2NC CG2N D2N]
 column [expr {1.5 * $pitch}] -1 M1N M1NC CG1N D1N
+
+# NEUTRALISATION
+# Tracks from the bottom up: D2P, D2N, D1P, D1N. Each starts at its own
+# strap beside its column's spur and ends on the far column's spur, so a spur
+# never crosses a track.
+proc track_y {level} {
+    global track_base track_w
+    set bottom [expr {$track_base + $level * ($track_w + 2.0)}]
+    return [list $bottom [expr {$bottom + $track_w}]]
+}
+
+# One cross MIM, its top plate up a spur to the far drain's track at level
+# far, and this column's drain up to its own track at level own.
+proc cross_cap {hv_x side name own far} {
+    global lv_y neut_w neut_l neut_edge neut_top spur_bottom
+    set x [list apply {{hv_x side u} {expr {$hv_x + $side * $u}}} $hv_x $side]
+    set outer [expr {$neut_edge - $neut_w}]
+    place cap_cmim $name [{*}$x [expr {$neut_edge - $neut_w / 2.0}]] [expr {$neut_top - $neut_l / 2.0}] \
+        w $neut_w l $neut_l wmax 75 lmax 75
+
+    # bottom plate out past the outer edge and down to the X plate
+    rect metal5 [{*}$x $outer] [expr {$neut_top - $neut_l - 0.6}] [{*}$x [expr {$outer - 3.0}]] [expr {$neut_top + 0.6}]
+    rect via4 [{*}$x [expr {$outer - 0.8}]] [expr {$lv_y + 0.5}] [{*}$x [expr {$outer - 2.8}]] $neut_top
+
+    # top plate out past the inner edge and up the spur
+    # Every TopVia2 area is at least 1.9 um across, since Magic cuts no via
+    # from a smaller one and the net would silently open.
+    lassign [track_y $far] - spur_top
+    rect metal6 [{*}$x [expr {$neut_edge - 1.0}]] $spur_bottom [{*}$x [expr {$neut_edge + 4.4}]] [expr {$neut_top - 0.2}]
+    rect via6 [{*}$x $neut_edge] $spur_bottom [{*}$x [expr {$neut_edge + 4.4}]] [expr {$neut_top - 0.2}]
+    rect metal7 [{*}$x $neut_edge] $spur_bottom [{*}$x [expr {$neut_edge + 4.4}]] $spur_top
+
+    # own drain strap up to its track
+    lassign [track_y $own] own_bottom own_top
+    rect via6 [{*}$x [expr {$neut_edge + 6.4}]] $own_bottom [{*}$x [expr {$neut_edge + 10.8}]] $own_top
+}
+
+proc track {level from_x from_side to_x to_side} {
+    global neut_edge
+    lassign [track_y $level] bottom top
+    rect metal7 [expr {$from_x + $from_side * ($neut_edge + 6.4)}] $bottom [expr {$to_x + $to_side * $neut_edge}] $top
+}
+
+cross_cap [expr {-1.5 * $pitch}] 1 CN1P 2 3
+cross_cap [expr {-0.5 * $pitch}] 1 CN2P 0 1
+cross_cap [expr {0.5 * $pitch}] -1 CN2N 1 0
+cross_cap [expr {1.5 * $pitch}] -1 CN1N 3 2
+track 0 [expr {-0.5 * $pitch}] 1 [expr {0.5 * $pitch}] -1
+track 1 [expr {0.5 * $pitch}] -1 [expr {-0.5 * $pitch}] 1
+track 2 [expr {-1.5 * $pitch}] 1 [expr {1.5 * $pitch}] -1
+track 3 [expr {1.5 * $pitch}] -1 [expr {-1.5 * $pitch}] 1
 
 # GP AND GN
 # Each runs on Metal3 from its edge over the lv gate bars of its half.

@@ -239,7 +239,15 @@ edge. Every cascode gate bar is strapped along its length to a Metal3 VCP line, 
 rises through a 54 um wide via stack to its own column's MIM, and a TopMetal2 line over
 the four MIMs joins the columns. From Magic's sheet resistances, the Metal3 from the far
 end of a gate bar to its stack is 1.6 ohm, and the TopMetal2 line is 0.44 ohm from end
-to end. The core measures 664 by 69.6 um.
+to end. The core measures 664 by 81.4 um.
+
+Each column also holds one of the four neutralisation MIMs (18 by 18 um, `neut_w` in
+`layout/cavpa_pa.tcl`). It lies over the column's own X plate, on the lv side, with its
+bottom plate strapped down to the plate on Metal5. The other side's drain reaches its top
+plate from a TopMetal2 track, and the four tracks (D2P, D2N, D1P, D1N from the bottom up)
+run over the TopMetal1 drain straps, which screen them from the X plates. The MIM grows
+outwards from a fixed inner edge, so a retune only needs `neut_w` (up to about 80 um) and
+the schematic's w. The four MIMs and their spurs are drawn alike in every column.
 
 | port | layer | place |
 |---|---|---|
@@ -255,17 +263,24 @@ it, and keeps every extracted capacitor. The configurations sign off on that net
 which signoff matches against the schematic and checks for Magic's capacitance. The kit's
 subcircuits pass m to the model as a multiplier, so the gathered device counts the
 sg13_hv gate resistance and the sg13_lv fringe capacitance once a finger, as Magic's
-netlist does. On the core's own bench at tt Magic's netlist reads 19.543 dBm in 512
-CPU-seconds of ngspice, and the schematic 19.281 dBm. The bench reads the output after
-the cascode gates have settled, over the last 8 periods of 60 ns with a drift check, and
-the gathered netlist gives 19.545 dBm at tt (3.7 CPU-seconds), 18.024 at ss_hot and
-20.871 at ff_cold against the row's 15.5 dBm. Of the extracted wiring, 0.50 pF sits
-across each cascode from drain to source. It grows with the finger width and was
-0.19 pF with 5 um fingers.
+netlist does. Before the neutralisation MIMs were drawn, Magic's netlist read 19.543 dBm
+on the core's own bench at tt in 512 CPU-seconds of ngspice, the gathered netlist
+19.545 dBm in 3.7 CPU-seconds and the schematic 19.281 dBm. The bench reads the output
+after the cascode gates have settled, over the last 8 periods of 60 ns with a drift
+check. With the MIMs, the gathered netlist gives 18.642 dBm at tt and 20.273 at ff_cold
+against the row's 15.5 dBm. At ss_hot the output still moves by 0.013 dB over the last
+10 ns, so the row has no figure there. VCP settles through the bench's feed with a time
+constant of about 17 ns, the same drift is seen with ideal MIMs on the earlier
+extraction, and the output settles at 16.69 dBm by 100 ns.
+
+Of the extracted wiring, 0.50 pF sits across each cascode from drain to source. It grows
+with the finger width and was 0.19 pF with 5 um fingers. The neutralisation wiring adds
+0.3 fF to it (0.6 fF on D2P, whose track is the lowest) and 3.8 fF in parallel with each
+MIM (4.1 fF on D2P).
 
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
-| cavpa_pa | 46,214 | 5,507 | `doc/cavpa_pa_layout.png` |
+| cavpa_pa | 54,050 | 5,765 | `doc/cavpa_pa_layout.png` |
 | cavpa_det | 13,255 | 194 | `doc/cavpa_det_layout.png` |
 
 ## Run time
