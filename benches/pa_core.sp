@@ -22,7 +22,7 @@ RSP SP GP 10
 RSN SN GN 10
 
 * CASCODE BIAS
-XRC VPA VCP 0 rppd w=2u l=3.6u b=0
+XRC VPA VCP 0 rppd w=2u l=0.9u b=0
 XCC VCP 0 cap_cmim w=58u l=58u
 
 * LOADS
@@ -45,7 +45,7 @@ save v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)
 let fc = 2.44e9
 let tstep = 1/(40*fc)
 
-* VCP settles through the 0.5 kohm feed and its MIMs in a few ns, and the
+* VCP settles through the 0.15 kohm feed and its MIMs in a few ns, and the
 * drift check below shows that it has.
 tran $&tstep 60n 0 $&tstep
 linearize v(d1p) v(d1n) v(d2p) v(d2n) i(vs1) i(vs2)

@@ -10,7 +10,9 @@ plan R16 to R20, the review of the coupled cascode gates of the power stage
 R21 to R25, and the review of the partly threshold-referenced reference unit and
 the new code laws R26 to R31. R32 to R35 are findings of the model and logic work,
 each shown by a run before it was fixed or accepted. The review of the drawn core
-added R36 to R42, and the review of the plan revised for it R43 to R47. "Run" means
+added R36 to R42, and the review of the plan revised for it R43 to R47. The review
+of the power-stage redesign, given only the specification and the changed plan, added
+R48 to R54, and R55 and R56 were found by runs during that design. "Run" means
 that the covering run was made and its result is in the README (sign-off benches)
 or in ``doc/results.md`` (design benches). "Open" means that the fix is not built
 yet, with the reason.
@@ -340,31 +342,34 @@ yet, with the reason.
        netlist of the same layout the least Rollett K is -7.4 at tt, -9.8 at
        ss_cold and -0.52 at ff_cold, with abs(S22) up to 1.57 near 2.2 to 2.4 GHz.
      - Blocks stability_k
-     - Open: the power stage is to be designed and signed off on a view that
-       counts each finger as drawn (finger width, ``ng=1``, ``m`` fingers), with
-       damping of its own. That redesign follows the sign-off speed work, whose
-       faster benches it uses.
-     - Open. To be covered by sparam on that view at every corner and crossing,
-       a kick test of the common and odd modes, and Magic's own netlist at tt and
-       ff_cold once, recorded.
+     - The power stage is written with its finger width, ``ng=1`` and ``m``
+       fingers in the schematic, and the extraction keeps each device that way.
+       Its cascode gates sit on one net, VCP, decoupled in the core, and MIMs from
+       each drain to the other side's cascode source cancel the stripes' coupling
+       (R55). The combiner's centre taps damp the common mode (R56).
+     - stability_k, stability_delta and stability_k_margin at every corner,
+       crossing_stability_k_margin at the crossings, the kick rows (run: see
+       README), and sparam on Magic's own finger-by-finger netlist beside the
+       signed-off view at tt and ff_cold (run: ``runs/fingers/``).
    * - R37
      - At ss_hot, code 29, the sg13_lv drain of the power stage falls from 0.37 V
        at rest to 0.12 V at the current peak under a cascode gate at VPA, so the
        stage compresses near +10 dBm and the loop lands in compression.
      - Blocks op1db at ss_hot
-     - Open: headroom for the sg13_lv drain at the peak (the PA cascode gate on
-       its own net from an sg13_hv replica, R44) in the power-stage redesign.
-     - Open. op1db at ss_hot stays in ``signoff/pending`` (run: see README). To be
-       covered by pa_cal's drive sweep, op1db and a row on the sg13_lv drain at the
-       current peak.
+     - The sg13_hv cascode is three times as wide (2880 um, 15 um fingers) and its
+       gate sits on VCP, set by an sg13_hv replica at the density of the top code's
+       peak (R44, R48).
+     - op1db on the model, p1db_transistors from pa_cal's drive sweep, and
+       pa_lv_headroom at ss_hot (run: see README).
    * - R38
      - The interstage transformer's whole windings couple 4 x 0.65 / 3 = 0.867, not
        0.75, so the RF figures rest on less leakage inductance than the plan allows.
      - Costs margin
-     - Open: cross terms of 0.5625 and the interstage retuned, with the power
-       stage, whose neutralisation is tuned against this loop.
-     - Open. To be covered by a pytest that computes each transformer's
-       whole-winding coupling from its netlist.
+     - Cross terms of 0.5625, and the interstage retuned with the new gate load.
+     - ``tests/test_coupling.py`` computes the whole-winding coupling of the
+       balun, the interstage and the combiner from their netlists and fails
+       outside 0.75 plus or minus 0.01 (0.5 between the combiner's primaries)
+       (run: every CI).
    * - R39
      - Both closed loops end on the last code below the same balance, so
        model_agreement passes whatever the model's gain table says, while op1db
@@ -382,11 +387,9 @@ yet, with the reason.
      - Code 31 at ss_hot gives 11.42 dBm, 0.22 dB above the balance, against about
        1 dB of gain spread from mismatch at a fixed code.
      - Blocks pout_cal with mismatch at ss_hot
-     - Open: the range fix of R37 in the power-stage redesign, and the model's
-       mismatch run repeated at ss_hot.
-     - Open. code_range_top at ss_hot stays out of reach with four records (run:
-       see README). To be covered by the code sweep at ss_hot and a recorded
-       mismatch run of the model there.
+     - The range fix of R37, with the driver's gain re-centred (R51).
+     - code_range_top at every corner (run: see README) and the model's mismatch
+       run at ss_hot (run: ``runs/model_mismatch.ss_hot.txt``).
    * - R41
      - The start-up transient ended at 20 us and read VG_PA's final value as the
        mean of its last 2 us, so the 20 us row could not fail.
@@ -414,32 +417,36 @@ yet, with the reason.
        neutralising MIMs matched to the whole capacitance overcompensate by 0.26 to
        0.36 pF.
      - Blocks stability_k
-     - Open: neutralisation matched to the chosen topology and tuned for the least
-       abs(S12) at 2.44 GHz finger by finger, in the power-stage redesign.
-     - Open. To be covered by sparam finger by finger at every corner and crossing.
+     - The drain-to-opposite-gate MIMs are removed. What the grounded cascode
+       leaves is the coupling of its own drain and source stripes (R55), and the
+       neutralisation cancels that, sized for the least abs(S12) at 2.44 GHz on
+       the extracted core.
+     - sparam at every corner and crossing on the extracted core (run: see
+       README).
    * - R44
      - A fixed lift of the cascode gate must lie between about 0.16 V (0.2 V on
        the sg13_lv drain at ss_hot) and 0.21 V (1.2 V peak on the sg13_lv drain at
        ff_cold and 1.6 V), and VCAS is shared with the driver and tied to VPA.
      - Blocks vds_lv_peak or op1db at ss_hot
-     - Open: the PA cascode gate on its own net from an sg13_hv replica at the peak
-       current density, reviewed at both corners before design work.
-     - Open. To be covered by vds_lv_peak at ff_cold and the headroom row at ss_hot.
+     - The PA cascode gate is on its own net, VCP, from an sg13_hv replica over
+       0.25 V, so it follows the corner (about 1.32 V at ss_hot, 1.25 V at tt and
+       1.13 V at ff_cold). The driver keeps VCAS.
+     - vds_lv_peak at every corner and pa_lv_headroom at ss_hot (run: see README).
    * - R45
      - At the lowest landing (+10.35 dBm) 95 mW of DC power gives 11.4% PAE.
      - Blocks pae
-     - At most 90 mW at every corner, part of the power-stage redesign. Today
-       ss_hot reads 91.6 mW at code 29.
-     - pae and the DC power printed at every corner (run: see README); the 90 mW
-       bound is open with the power stage.
+     - At most 90 mW at every corner, as the project row pdc.
+     - pae and pdc at every corner (run: see README).
    * - R46
      - A kick figure read from raw drains with the kick's own spike in its first
        window can pass a 2.3 GHz mode that grows threefold by 30 ns.
      - A row that can pass wrongly
-     - Open: the kick bench forms the differential, common and odd modes from the
-       four drains, removes the slow settling, and compares 40 to 50 ns with 2 to
-       12 ns and 22 to 32 ns. It comes with the power-stage redesign.
-     - Open. To be covered by the kick rows.
+     - The kick bench forms the differential, common and odd modes from the four
+       drains, removes the slow settling, and compares 40 to 50 ns with 2 to 12 ns
+       and 22 to 32 ns. A mode is judged where a kick excites it, and growth is
+       judged down to 100 times the floor of an unkicked run in the same run
+       (``doc/design_notes.md``, Benches).
+     - kick_decay and kick_growth at every corner (run: see README).
    * - R47
      - Benches share no results, so the agreement bench keeps its own loop and
        gains a drive sweep, and the model's table levels grow from 5 ns to about
@@ -449,3 +456,91 @@ yet, with the reason.
        early, its drive sweep is short, and pa_cal takes about a third of its
        former CPU time (R42).
      - The README's run-time table from a clean-clone CI run (run: see README).
+   * - R48
+     - With a 1920 um cascode the replica asks for VCP above VPA at ss_hot, and a
+       1:1 sg13_hv_pmos mirror of 8 to 128 fingers of 10 um gives only 1.27 to
+       1.32 V (VPA less 80 to 133 mV). The sg13_lv drain then sits at 0.11 to
+       0.15 V at a 46 mA peak, against the 0.2 V budget (reviewer's device
+       simulation).
+     - Blocks pa_lv_headroom at ss_hot
+     - The cascode is 2880 um (192 fingers of 15 um). The replica is one 5 um
+       finger at 80 uA, the density of the 46 mA peak of the top code at ss_hot,
+       over 3.2 kohm (0.25 V), fed by a 1:1 mirror of 160 um sg13_hv_pmos devices,
+       which gives 1.32 V at ss_hot. Its source sits at the sg13_lv drain target,
+       so the replica copies the body effect.
+     - pa_lv_headroom at ss_hot (run: see README).
+   * - R49
+     - At +11 dBm into the plan's 95 ohm a unit needs about 27 to 32 mA of peak
+       current, not 46 mA, and at 46 mA in class AB the power stage alone would
+       take about 101 mW at ss_hot, over 90 mW.
+     - Blocks pdc at ss_hot
+     - 46 mA is what the sg13_lv device would draw in saturation at the top code
+       at ss_hot, so the replica is sized for the top of the code range, where
+       the cascode must not limit. The calibrated code draws the current of its
+       own output, and the DC power is a row at every corner.
+     - pdc and pae at every corner (run: see README).
+   * - R50
+     - Each cascode gate shows 4 to 7 ohm of negative resistance with the lv
+       gate and the drain on AC ground, and the four gates in parallel load VCP
+       with 6.75 pF and -1.2 ohm in common mode. The reviewer proposed 10 to
+       15 ohm of rppd in each gate.
+     - Costs margin
+     - Not adopted: 12 ohm in each gate lets the gate follow its source, which
+       brought Rollett K from 9.0 to 0.90 at tt and the top code at ss_hot from
+       14.3 to 9.8 dBm (schematic, scratch runs). The gates are strapped to VCP on
+       Metal3 (1.6 ohm from the far end of a gate bar, extraction) beside their
+       own 3 pF MIMs, and the common mode is damped in the combiner (R56).
+     - sparam at every corner and crossing and the kick rows (run: see README).
+   * - R51
+     - 31 steps of at most 0.45 dB span at most 13.95 dB, and the ends (code 0 at
+       ff_cold at most +9.2 dBm, code 31 at ss_hot at least +13.2 dBm) need that
+       span less the corner spread to exceed 4 dB.
+     - Costs margin
+     - The driver's gain is set by the 97-finger segment diode, so code 0 at
+       ff_cold and code 31 at ss_hot sit about as far inside their bounds, and the
+       PA's slope over the top eight codes is a third of its former size, so the
+       steps there stay under 0.45 dB with the cascode's new headroom.
+     - code_range_top, code_range_bottom, code_step_max and code_step_min at
+       every corner (run: see README).
+   * - R52
+     - The 0.5625 cross-term rule gives a whole-winding coupling of 0.75 only for
+       halves coupled 0.5.
+     - Minor
+     - The project's windings have halves coupled 0.5, and the coupling test
+       computes the whole windings from the netlists.
+     - ``tests/test_coupling.py`` (run: every CI).
+   * - R53
+     - The wider cascode doubles or triples each drain's capacitance, which could
+       leave the combiner's tuning MIMs with nothing to remove.
+     - Minor
+     - The combiner's tuning MIMs are removed and its primaries are 0.8 nH a
+       half, with the drains' capacitance from the extracted core.
+     - pout_cal, psat_slow and the code sweep at every corner (run: see README).
+   * - R54
+     - VCP takes about 0.2 us to settle after start-up, and a change in RF level
+       moves it through about 1.4 kohm and 25 pF (about 37 ns).
+     - Minor
+     - No change. VCP does not depend on the code, RSTN rises 495 ns into
+       pa_cal's run, and the comparison then sees the same RF level at every
+       trial code. VCP's settling is not a row of its own.
+     - pout_cal at every corner (run: see README).
+   * - R55
+     - On the extracted core the drain and source stripes of each 15 um-finger
+       cascode couple 0.50 pF, and with the gate on an AC ground that makes a
+       divider that shows negative conductance at the drain: Rollett K of -52 at
+       tt, and in the kick run the odd mode oscillating at 3.5 V RMS.
+     - Blocks stability_k
+     - A MIM from each drain to the other side's cascode source of the same unit
+       cancels the coupling in the differential and odd modes. 0.5 pF gave the
+       least abs(S12) at 2.44 GHz (-80 dB against -72 dB at 0.3 pF) and K of 21 at
+       tt on the extracted core with ideal capacitors (scratch runs).
+     - sparam at every corner and crossing and the kick rows (run: see README).
+   * - R56
+     - The cross MIMs double the common-mode coupling from drain to cascode
+       source, and the common mode then rang up near 5 GHz to 0.14 V RMS in the
+       kick run at tt with the centre taps on VPA.
+     - Blocks kick_decay
+     - Each combiner primary's centre tap reaches VPA through 0.5 nH beside
+       10 ohm, which only the common mode sees. The ringing then decays to the
+       floor (scratch runs at tt with 0.3 to 1 nH and 5 to 20 ohm).
+     - kick_decay and kick_growth at every corner (run: see README).

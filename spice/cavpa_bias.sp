@@ -104,7 +104,7 @@ XT43E VDDC B4N N43 VSS sg13_lv_nmos w=2u l=0.13u
 * segment current times 8 (20 + code mod 8) / 109. The 109-finger diode sets
 * the gain at code 10000, so code 0 at ff_cold and code 31 at ss_hot sit
 * about as far inside their bounds.
-XPS PS PS VDDC VDDC sg13_lv_pmos w=109u l=1u ng=109     ; the segment current
+XPS PS PS VDDC VDDC sg13_lv_pmos w=97u l=1u ng=97       ; the segment current
 XQA DRVA PS VDDC VDDC sg13_lv_pmos w=160u l=1u ng=160   ; always on
 XQ2 Q2 PS VDDC VDDC sg13_lv_pmos w=32u l=1u ng=32
 XQ1 Q1 PS VDDC VDDC sg13_lv_pmos w=16u l=1u ng=16
@@ -127,18 +127,19 @@ XRC VPA VCAS VSS rppd w=2u l=0.9u b=0                   ; about 0.16 kohm, so a 
 XCC VCAS VSS cap_cmim w=58u l=58u                       ; 5 pF returns the cascode gates' RF to ground
 
 * PA CASCODE GATE
-* A narrow finger of the PA cascode over 0.25 V sets VCP. It runs at the
+* One 15 um finger of the PA cascode over 0.25 V sets VCP. It runs at the
 * density of the 46 mA peak that the sg13_lv device draws at the top code at
 * ss_hot, so the cascode passes that peak with its source near 0.25 V, and
 * VCP follows the corner. At ss_hot the replica asks for more than VPA, and
-* the 1:1 mirror's output device then sits in triode about 0.1 V below VPA.
-XNV ZV NB VSS VSS sg13_lv_nmos w=64u l=2u ng=32          ; 80 uA
-XCV NV NCB ZV VSS sg13_lv_nmos w=32u l=0.5u ng=32
-XPV NV NV VPA VPA sg13_hv_pmos w=160u l=0.45u ng=16
-XPVO VCP NV VPA VPA sg13_hv_pmos w=160u l=0.45u ng=16
-XMV VCP VCP VT VSS sg13_hv_nmos w=5u l=0.45u ng=1        ; 0.016 mA/um, as the 2880 um cascode at 46 mA
-XRV VT VSS VSS rppd w=0.5u l=6u b=0                     ; about 3.1 kohm, 0.25 V
-XCP VCP VSS cap_cmim w=58u l=58u                        ; 5 pF for the cascodes' common mode
+* the 1:1 mirror's output device then sits in triode just below it. The
+* 0.24 mA also charges the core's MIMs and cascode gates (about 30 pF) within
+* 0.3 us of start-up, before RSTN can rise.
+XNV ZV NB VSS VSS sg13_lv_nmos w=192u l=2u ng=96         ; 0.24 mA
+XCV NV NCB ZV VSS sg13_lv_nmos w=96u l=0.5u ng=96
+XPV NV NV VPA VPA sg13_hv_pmos w=480u l=0.45u ng=48
+XPVO VCP NV VPA VPA sg13_hv_pmos w=480u l=0.45u ng=48
+XMV VCP VCP VT VSS sg13_hv_nmos w=15u l=0.45u ng=1       ; 0.016 mA/um, as the 2880 um cascode at 46 mA
+XRV VT VSS VSS rppd w=0.5u l=2u b=0                     ; about 1.1 kohm, 0.25 V
 
 * DETECTOR BIAS
 XPB DET PB VDDC VDDC sg13_lv_pmos w=4u l=1u             ; 10 uA, one reference unit

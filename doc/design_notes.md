@@ -176,6 +176,46 @@ target is named.
   ramps (scratch deck, not kept), and the transient is 1.55 us. pa_cal then
   takes 1618 to 1741 s a corner.
 
+- **The redesigned stage rested on its own net for the cascode gates.** The coupled
+  cascode gates and their neutralisation were stable only with the merged devices'
+  35 ohm of gate resistance (design review R36). The cascode gates now sit on VCP,
+  an AC ground for the differential and odd modes, and the cascode is 2880 um so that
+  a gate below VPA passes the top code's peak at ss_hot (R37, R48). On the finger view
+  of the schematic Rollett K was then 9.8 at tt and 5.7 at ff_cold with no
+  neutralisation at all.
+- **A series resistor in each cascode gate made the stage unstable.** 12 ohm of rppd
+  per gate, proposed against the gates' negative resistance (R50), let each gate follow
+  its source: K fell from 9.0 to 0.90 at tt, and the top code at ss_hot gave 9.8 dBm
+  instead of 14.3 dBm. Fix: the gates are strapped to VCP directly.
+- **The replica first asked for too little gate voltage.** Sized for the 30 mA that
+  +11 dBm needs (0.01 mA/um), VCP came to 1.25 V at ss_hot and the sg13_lv drain fell
+  to 0.06 V at the top code's peak, because the sg13_lv device then draws 46 mA.
+  Fix: the replica runs at 0.016 mA/um, the density of that peak, and VCP is 1.32 V at
+  ss_hot (the mirror's output device is then in triode).
+- **Removing the combiner's tuning MIMs cost 3 dB, keeping them cost more.** With
+  the coupling MIMs gone the drains carry more sg13_hv capacitance. At ss_hot and the
+  top code the 0.49 pF MIMs gave 11.3 dBm and 0.06 pF gave 14.7 dBm. Fix: no tuning
+  MIMs, and 0.8 nH halves in the primaries (14.7 dBm there against 14.3 dBm with
+  0.9 nH and 15.1 dBm with 0.7 nH, on the extracted core).
+- **The extracted cascodes oscillated.** The drain and source stripes of each
+  15 um-finger cascode couple 0.50 pF (0.19 pF with 5 um fingers). With the gate on an
+  AC ground that capacitance and the source node's make a divider, and the drain
+  shows negative conductance: K was -52 at tt on the extracted core and the odd mode
+  ran away to 3.5 V RMS in the kick run. Deleting those capacitors from the netlist
+  gave K of 8.6, and MIMs from each source node to the other side's gate made it
+  worse (K of -89 to -218). Fix: a 0.5 pF MIM from each drain to the other side's
+  source node of the same unit, the value with the least abs(S12) at 2.44 GHz
+  (R55).
+- **The cross MIMs made the common mode ring.** They double the common-mode coupling
+  from drain to source node, and with the centre taps on VPA the common mode near
+  5 GHz grew to 0.14 V RMS in the kick run. Fix: 0.5 nH beside 10 ohm in each
+  primary's centre tap, which the differential current does not reach (R56).
+- **The wider stage moved the gain law's ends.** With the cascode's headroom the
+  output at code 31 at ss_hot rose from 11.4 to 14.8 dBm and code 0 at ff_cold from
+  under 9.2 to 10.4 dBm, and the PA's slope over the top eight codes gave steps of
+  0.57 dB. Fix: the driver's gain is set by the segment diode (97 fingers), and the
+  PA's slope is a third of its former size (R51).
+
 ## Detectors, comparator and reference
 
 - **The reference current moved 5% per 100 mV of VDDC.** The drain of the
