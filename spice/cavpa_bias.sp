@@ -31,7 +31,7 @@ XG3N T43 T43N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * width to length of the reference's 4u/1u at under half its gate area,
 * because at 4u/1u the DAC's 2.7 pF on PB held the reference's start-up at
 * ss_cold to 1.3 us.
-XP10 REP PB VDDC VDDC sg13_lv_pmos w=345u l=0.5u ng=115  ; pedestal, 1.725 mA at tt
+XP10 REP PB VDDC VDDC sg13_lv_pmos w=312u l=0.5u ng=104  ; pedestal, 1.56 mA at tt, for at most 90 mW at ss_hot
 XP2 S2 PB VDDC VDDC sg13_lv_pmos w=24u l=0.5u ng=8      ; a third of the former slope, which the cascode headroom made steeper
 XP1 S1 PB VDDC VDDC sg13_lv_pmos w=12u l=0.5u ng=4
 XP0 S0 PB VDDC VDDC sg13_lv_pmos w=6u l=0.5u ng=2
@@ -99,12 +99,12 @@ XT43D VDDC B3N NS43 VSS sg13_lv_nmos w=2u l=0.13u
 XT43E VDDC B4N N43 VSS sg13_lv_nmos w=2u l=0.13u
 
 * DRIVER DAC
-* Copies of the segment current from 1u/1u fingers: 160/109 always and 32,
-* 16 and 8/109 for the three lower bits, so the driver replica takes the
-* segment current times 8 (20 + code mod 8) / 109. The 109-finger diode sets
+* Copies of the segment current from 1u/1u fingers: 160/121 always and 32,
+* 16 and 8/121 for the three lower bits, so the driver replica takes the
+* segment current times 8 (20 + code mod 8) / 121. The 121-finger diode sets
 * the gain at code 10000, so code 0 at ff_cold and code 31 at ss_hot sit
 * about as far inside their bounds.
-XPS PS PS VDDC VDDC sg13_lv_pmos w=97u l=1u ng=97       ; the segment current
+XPS PS PS VDDC VDDC sg13_lv_pmos w=121u l=1u ng=121       ; the segment current
 XQA DRVA PS VDDC VDDC sg13_lv_pmos w=160u l=1u ng=160   ; always on
 XQ2 Q2 PS VDDC VDDC sg13_lv_pmos w=32u l=1u ng=32
 XQ1 Q1 PS VDDC VDDC sg13_lv_pmos w=16u l=1u ng=16

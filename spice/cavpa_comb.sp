@@ -1,19 +1,19 @@
 .subckt cavpa_comb D1P D1N D2P D2N RFOUT VPA VSS
 
 * PRIMARY 1
-L1A D1P N1A 0.8n                      ; 2.7 nH differential, about 150 ohm per unit after tuning
-R1A N1A CT1 1.54                      ; Q = 12 of the differential winding
-L1B CT1 N1B 0.8n
-R1B N1B D1N 1.54
+L1A D1P N1A 0.65n                     ; 1.95 nH differential, tuned by the 2880 um cascodes' drains alone
+R1A N1A CT1 1.25                      ; Q = 12 of the differential winding
+L1B CT1 N1B 0.65n
+R1B N1B D1N 1.25
 
 * PRIMARY 2
-L2A D2P N2A 0.8n
-R2A N2A CT2 1.54
-L2B CT2 N2B 0.8n
-R2B N2B D2N 1.54
+L2A D2P N2A 0.65n
+R2A N2A CT2 1.25
+L2B CT2 N2B 0.65n
+R2B N2B D2N 1.25
 
 * SECONDARY
-LS RFOUT NS 1.65n                     ; turns about 1.3:1 for 150 ohm per unit from 50 ohm
+LS RFOUT NS 1.65n                     ; turns about 1.2:1 from 50 ohm
 RS NS VSS 2.11
 
 * COUPLING
@@ -41,7 +41,7 @@ RCT1 CT1 VPA 10
 LCT2 CT2 VPA 0.5n
 RCT2 CT2 VPA 10
 
-* TUNING
+* OUTPUT TUNING
 XCS RFOUT VSS cap_cmim w=28u l=28u    ; 1.18 pF, sets the real part seen by the units
 
 .ends cavpa_comb

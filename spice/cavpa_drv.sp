@@ -26,7 +26,7 @@ KPBSA LPB LSA 0.5625
 KPBSB LPB LSB 0.5625
 
 * TUNING AND DAMPING
-XC1 DP DN cap_cmim w=13u l=13u        ; 0.15 pF with the cascode drains centres the interstage on 2.44 GHz
+XC1 DP DN cap_cmim w=13u l=13u        ; 0.26 pF with the cascode drains brings the interstage towards 2.44 GHz
 XR1 DP DN VSS rppd w=2u l=6u b=0      ; 0.9 kohm holds the primary's Q down
 XR2 GP GN VSS rppd w=2u l=0.7u b=0    ; 126 ohm damps the gate network and sets the gain at code 10000
 XCW1 GP VSS cparasitic c=20f          ; 200 um gate feed to both PA units

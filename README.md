@@ -4,9 +4,11 @@ cavpa is a 2.44 GHz transmit power amplifier IP for a wireless microcontroller o
 SG13G2. It delivers +11 dBm into 50 ohm and holds it within 1 dB by calibrating its
 bias once at start-up. Two differential cascode units (sg13_lv common-source devices
 under sg13_hv cascodes) share one parallel-combining output transformer, which adds
-their currents and presents about 150 ohm differential to each unit. Each cascode gate
-follows its own side's drive through a MIM, so the cascode can pass the peak current
-at the slow corner with its DC gate at VPA. A square-law detector on the output is
+their currents and transforms the 50 ohm load for each unit. The cascode gates sit on
+their own net, VCP, which an sg13_hv replica sets 0.25 V plus a cascode's gate voltage
+at its peak current density above ground, so the sg13_lv drains keep their headroom at
+every corner. MIMs from each drain to the other side's cascode source cancel the
+coupling of the cascodes' own drain and source stripes. A square-law detector on the output is
 compared with a matched replica driven by a reference tone, and a 20 MHz
 successive-approximation loop sets the 5-bit code. The code sets the driver's class-A
 current (about 1.4x for every eight codes) and the power stage's gate bias (a fixed
@@ -21,7 +23,7 @@ gain at a fixed code moves less over the corners.
  REFIN -------------------------------- tap --[det, replica]-- DETR           |
                              RFOUT ----- tap --[det, main]----- DETM <--------+
  DETM, DETR --[cmp]-- CMP --[cal, SAR]-- CODE[4:0] --[bias, 5-bit DAC]-- VG_PA, VG_DRV
- [ref, gm and Vth]--[bias]-- VCAS, VB_DET               CLK 20 MHz, RSTN --[cal]-- DONE
+ [ref, gm and Vth]--[bias]-- VCAS, VCP, VB_DET          CLK 20 MHz, RSTN --[cal]-- DONE
 ```
 
 ## Results
@@ -267,11 +269,10 @@ netlist does. Before the neutralisation MIMs were drawn, Magic's netlist read 19
 on the core's own bench at tt in 512 CPU-seconds of ngspice, the gathered netlist
 19.545 dBm in 3.7 CPU-seconds and the schematic 19.281 dBm. The bench reads the output
 after the cascode gates have settled, over the last 8 periods of 60 ns with a drift
-check. With the MIMs, the gathered netlist gives 18.642 dBm at tt and 20.273 at ff_cold
-against the row's 15.5 dBm. At ss_hot the output still moves by 0.013 dB over the last
-10 ns, so the row has no figure there. VCP settles through the bench's feed with a time
-constant of about 17 ns, the same drift is seen with ideal MIMs on the earlier
-extraction, and the output settles at 16.69 dBm by 100 ns.
+check. With the MIMs, the gathered netlist gives 18.65, 16.69 and 20.28 dBm at tt,
+ss_hot and ff_cold against the row's 15.5 dBm (`signoff sim signoff/cavpa_pa.toml
+pa_core` of commit 20ae93b, drift at most 6e-5 dB). The bench feeds VCP from VPA through
+0.15 kohm, so the cascode gates settle well inside its 60 ns.
 
 Of the extracted wiring, 0.50 pF sits across each cascode from drain to source. It grows
 with the finger width and was 0.19 pF with 5 um fingers. The neutralisation wiring adds
