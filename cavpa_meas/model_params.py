@@ -31,7 +31,7 @@ CODES = (0, 8, 16, 24, 31)
 DRIVE_DBM = (-40.0, -20.0, -16.0, -12.0, -9.0, -6.0)
 CAL_DRIVE_DBM = -16.0
 LEVEL_NS = 16.0           # every level of the table
-SAMPLE_LEVEL_NS = 10.0    # the calibration drive alone, from the operating point
+SAMPLE_LEVEL_NS = 16.0    # the calibration drive alone, from the operating point
 READ_PERIODS = 1
 DRIFT_LAG_NS = 5.0
 # A level may move by DRIFT_DB over its last 5 ns. Behind the 5 ns time constant

@@ -15,7 +15,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed RTL",
 }
-TRANSISTORS = "transistors, cavpa_pa and cavpa_det extracted"
+TRANSISTORS = "transistors, cavpa_pa extracted finger by finger (m fingers of ng=1) and cavpa_det extracted"
 
 
 def fail(message):

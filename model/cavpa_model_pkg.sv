@@ -169,13 +169,18 @@ package cavpa_model_pkg;
         end
     endtask
 
+    // A corner, or a mismatch sample at a corner (tt_sample_3, ss_hot_sample_12)
     function automatic bit is_corner_name(input string name);
+        string corners [4];
         string prefix;
-        prefix = "tt_sample_";
-        if (name == "tt" || name == "ss_hot" || name == "ss_cold" || name == "ff_cold")
-            return 1;
-        if (name.len() > prefix.len() && name.substr(0, prefix.len() - 1) == prefix)
-            return is_integer(name.substr(prefix.len(), name.len() - 1));
+        corners = '{"tt", "ss_hot", "ss_cold", "ff_cold"};
+        foreach (corners[n]) begin
+            prefix = {corners[n], "_sample_"};
+            if (name == corners[n])
+                return 1;
+            if (name.len() > prefix.len() && name.substr(0, prefix.len() - 1) == prefix)
+                return is_integer(name.substr(prefix.len(), name.len() - 1));
+        end
         return 0;
     endfunction
 

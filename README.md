@@ -134,7 +134,9 @@ in `benches/model/`):
   -16, -12, -9 and -6 dBm in 16 ns levels, integrated like the whole-circuit benches
   (trap at an 8 ps step limit). A level whose output moves more than 0.05 dB over its
   last 5 ns fails the run. A mismatch sample holds only the calibration drive, for
-  10 ns from the operating point, since only the calibrated output is judged there;
+  16 ns from the operating point, since only the calibrated output is judged there
+  (10 ns left the redesigned stage 0.053 dB from settled at code 8 at ss_hot, because
+  VCP follows the onset of the drive);
 - VG_DRV and VG_PA at every code, which set the weight between tabulated codes;
 - the detector pair with its real bias, RFOUT and REFIN stepped together, fitted to
   square laws;
@@ -172,7 +174,10 @@ read 19.1 us and passed. With that rule the loop never calibrates against a bias
 is still moving. The pa_cal bench itself releases RSTN
 at 495 ns to keep its run short. Its supplies ramp in 100 ns, and in a scratch deck of
 the reference and the bias block with those ramps (not kept) every bias node settled to
-0.5% by 250 ns at ss_cold and by 200 ns at the other corners.
+0.5% by 250 ns at ss_cold and by 200 ns at the other corners. VCP, which charges the
+core's MIMs and cascode gates (about 30 pF) from the replica's 0.24 mA, was within 0.3%
+of its final value at 495 ns at ss_hot, tt and ff_cold in a scratch deck of the RF path
+and its bias with the extracted core (not kept).
 
 ## Use
 
@@ -188,6 +193,8 @@ the reference and the bias block with those ramps (not kept) every bias node set
 | `make layout-png` | redraws the two layout pictures in `doc/` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
 | `make attempt PATCH=... BENCH=... CORNER=...` | applies a recorded attempt's patch to a copy of the committed tree, runs one bench there and keeps the record under `runs/attempts/` |
+| `make fingers` | runs sparam at tt and ff_cold on Magic's own finger-by-finger netlist of the core and on the signed-off view, and keeps both under `runs/fingers/` |
+| `make model-mismatch` | runs the model bench over 20 fixed-seed mismatch samples at ss_hot and keeps the record in `runs/model_mismatch.ss_hot.txt` |
 | `make model CORNER=...` | runs the model bench at one corner and its 20 mismatch samples: the block simulations that set the model's parameters, then the real-number model with the SAR in Icarus |
 | `make agree CORNER=...` | runs the transistors' closed loop and the model at one corner and prints their difference |
 | `make logic-bench` | runs the logic's self-checking bench around the model and its reset test in Icarus |

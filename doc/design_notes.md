@@ -382,6 +382,15 @@ target is named.
 
 ## Model
 
+- **A mismatch sample's table level no longer settled in 10 ns.** With the redesigned
+  stage, the model's sample run at ss_hot read code 8's calibration level 0.053 dB from
+  settled over its last 5 ns, against the 0.05 dB drift check, and all 20 samples
+  failed (`make model-mismatch`, first run). VCP and the centre taps follow the onset of
+  the drive from the operating point. Fix: a sample's level lasts 16 ns, as the
+  corner's levels do.
+- **The model took mismatch samples only at tt.** Its parameter reader knew sample
+  names only as tt_sample_N, so the mismatch run at ss_hot stopped on "unknown corner
+  ss_hot_sample_1". Fix: a sample of any of the four corners is read.
 - **The comparator's kickback skewed the detector fits.** Each strobe moves DETM and
   DETR by about 60 mV in common mode, and they recover over about 25 ns at rates that
   differ when their levels are far apart. With RFOUT stepped alone the square-law fits
