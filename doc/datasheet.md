@@ -3,7 +3,9 @@
 cavpa is a 2.44 GHz transmit power amplifier IP for a wireless microcontroller on IHP
 SG13G2. It delivers +11 dBm into 50 ohm and holds it within 1 dB over process, supply
 and temperature by calibrating its bias once at start-up. Two differential cascode units
-(sg13_lv under sg13_hv) share one parallel-combining output transformer. A square-law
+(sg13_lv under sg13_hv) share one parallel-combining output transformer. The cascode
+gates sit on their own bias, which follows the corner so that the sg13_lv drains keep
+their headroom. A square-law
 detector on the output is compared with a matched replica driven by a reference tone,
 and a 20 MHz successive-approximation loop sets the 5-bit code that biases the driver
 and the power stage.
@@ -28,7 +30,8 @@ The temperature range is -40 to 85 C.
 ## Start-up and calibration
 
 - Both supplies come up with RSTN low. The bias reference and VG_PA settle within
-  0.02 us of VDDC reaching 90% at every corner. RSTN must stay low for at least 20 us
+  0.02 us of VDDC reaching 90% at every corner, and the PA's cascode-gate bias VCP
+  within about 0.4 us of the supplies' ramp. RSTN must stay low for at least 20 us
   after both supplies are valid, with the drive and the reference tone present.
 - While RSTN is low the code is 16 (10000).
 - RSTN is released through a two-flop synchronizer. The search then takes one bit

@@ -196,3 +196,38 @@ balance (design notes). The code sweep on the extracted core then gives:
 
 These are the sign-off run's figures (README), where code 16 spreads over 4.9 dB. The
 largest step is into code 25 at tt, ss_hot and ss_cold, where the PA copy's slope begins.
+
+### The code step on the redesigned power stage
+
+With the cascode on VCP the stage expands by about 2 dB at ss_cold at its landing code,
+and that expansion multiplies the driver's first step in each segment (20 to 21 units,
+5%). These three attempts were made on commit 80c5cef, with the combiner at
+0.65 nH, the driver's segment diode at 121 fingers and the PA pedestal at 104 fingers,
+with the code sweep on the extracted core at ss_cold (`make attempt ...
+CONFIG=signoff/cavpa.toml`).
+
+| attempt | change | largest step at ss_cold (dB) | code 0 / code 31 at ss_cold (dBm) |
+|---|---|---|---|
+| baseline (scratch copy of that design) | | 0.509 (into code 17) | 3.08 / 15.26 |
+| code_step_max.3 | driver law on a base of 22 with 1.35x to 1.37x segments, segment diode 133 fingers | 0.493 | 3.10 / 14.47 |
+| code_step_max.4 | PA pedestal 115 fingers | 0.485 | 3.76 / 15.46 |
+| code_step_max.5 | PA pedestal 130 fingers | 0.453 | 4.58 / 15.70 |
+
+The base of 22 lowers the top code at ss_hot to 13.10 dBm (scratch copy), under the
+13.2 dBm of code_range_top. A higher pedestal narrows the step but buys it with DC
+power, and 130 fingers still miss 0.45 dB while the baseline already reads 89.9 mW at
+ss_hot against the 90 mW row (scratch pa_cal run). code_step_max is therefore listed
+as out of reach with the three records.
+
+## Finger by finger
+
+`make fingers` runs sparam at tt and ff_cold on Magic's own netlist of the core, one
+device a finger (1,536 transistors), and on the signed-off view, where each device is
+gathered into m fingers of ng=1 (`runs/fingers/`, commit 91cf6a7).
+
+| view | K at tt | K at ff_cold | abs(delta) |
+|---|---|---|---|
+| Magic's finger-by-finger netlist | 17.824 | 8.7268 | 0.8867 |
+| signed-off view (m fingers) | 17.821 | 8.7249 | 0.8867 |
+
+Both views reach their least K at code 31 near 2.59 GHz.
