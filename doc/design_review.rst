@@ -544,3 +544,16 @@ yet, with the reason.
        10 ohm, which only the common mode sees. The ringing then decays to the
        floor (scratch runs at tt with 0.3 to 1 nH and 5 to 20 ohm).
      - kick_decay and kick_growth at every corner (run: see README).
+   * - R57
+     - A change of RF level moves the charge on the cascode gates, and VCP recovers
+       through the replica (about 1.7 kohm) and its 30 pF in about 50 ns. The
+       model's RF table levels (16 ns) and the agreement loop's sweep levels (14 ns)
+       then read 0.053 to 0.066 dB of drift over their last 5 ns at ss_cold and
+       ff_cold, against the tables' 0.05 dB check (CI of commit b828676).
+     - Blocks op1db and model_agreement at ss_cold and ff_cold
+     - Open. Twice the replica current with 29 pF more on VCP cleared the table at
+       ss_cold (op1db 16.77 dBm), but left VCP 2% short of its final value when
+       RSTN rises in pa_cal, and the sweep at ff_cold then read its -40 dBm level
+       moving by 6.4 dB (scratch runs). A VCP that recovers within a few ns needs a
+       buffer with headroom above VCP, which VPA does not give at ss_hot.
+     - The rows stand in ``signoff/pending`` with their reason (run: see README).

@@ -31,7 +31,7 @@ XG3N T43 T43N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * width to length of the reference's 4u/1u at under half its gate area,
 * because at 4u/1u the DAC's 2.7 pF on PB held the reference's start-up at
 * ss_cold to 1.3 us.
-XP10 REP PB VDDC VDDC sg13_lv_pmos w=300u l=0.5u ng=100  ; pedestal, 1.5 mA at tt, for at most 90 mW at every corner
+XP10 REP PB VDDC VDDC sg13_lv_pmos w=312u l=0.5u ng=104  ; pedestal, 1.56 mA at tt, for at most 90 mW at ss_hot
 XP2 S2 PB VDDC VDDC sg13_lv_pmos w=24u l=0.5u ng=8      ; a third of the former slope, which the cascode headroom made steeper
 XP1 S1 PB VDDC VDDC sg13_lv_pmos w=12u l=0.5u ng=4
 XP0 S0 PB VDDC VDDC sg13_lv_pmos w=6u l=0.5u ng=2

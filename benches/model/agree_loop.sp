@@ -46,11 +46,8 @@ Xrstn_buffer rstn rstn_in vddc 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 Xdut rfin refin rfout clk rstn done code4 code3 code2 code1 code0 vpa vddc 0 cavpa
-
-* Newton needs guesses for the bias nets, as the block benches take them from
-* benches/bias_nodeset.sp, and for VCP to reach the operating point at ss_cold.
-.nodeset v(xdut.pb)={vcore-0.60} v(xdut.nb)=0.36 v(xdut.vg_pa)=0.55 v(xdut.vg_drv)=0.55 v(xdut.vcas)={vdd}
-.nodeset v(xdut.vb_det)=0.26 v(xdut.vcp)=1.25
+Rload rfout 0 50
+XCdone done 0 cparasitic c=20f
 
 .control
 set num_threads=1

@@ -215,6 +215,28 @@ target is named.
   under 9.2 to 10.4 dBm, and the PA's slope over the top eight codes gave steps of
   0.57 dB. Fix: the driver's gain is set by the segment diode (97 fingers), and the
   PA's slope is a third of its former size (R51).
+- **The 90 mW row sits on the edge at tt and ss_hot.** With the PA pedestal at 104
+  fingers the DC power at the calibrated output is 90.7 mW at tt and 89.9 mW at
+  ss_hot (CI of commit b828676). At 100 fingers tt fell to 88.7 mW, but ss_hot landed
+  one code higher, where the driver draws more, and rose to 91.1 mW (CI of commit
+  afd61cc). The pedestal stays at 104 fingers and the row is listed as missed.
+- **VCP moves with the RF level.** The cascode gates' charge follows the drive, and
+  VCP recovers through the replica (about 1.7 kohm) and about 30 pF in some 50 ns. The
+  model's 16 ns table levels at ss_cold and ff_cold and the agreement loop's 14 ns
+  sweep levels at ff_cold then drift by 0.053 to 0.066 dB over their last 5 ns, and
+  those runs give no figure (CI of commit b828676). Twice the replica current with
+  29 pF more on VCP halved the step and cleared the table at ss_cold, but VCP was then
+  still 2% short when pa_cal releases RSTN at 495 ns, and the sweep at ff_cold read its
+  -40 dBm level moving by 6.4 dB (scratch runs, not kept). Not fixed, see design review
+  R57.
+- **The agreement loop's operating point at ss_cold needs Newton's fallbacks.** With
+  the replica on VPA, gmin and source stepping fail at ss_cold and ngspice reaches the
+  operating point only by its transient method, which the agreement bench rightly
+  reads as an error. Nodesets on the bias nets and VCP, as the block benches carry
+  them, did not change that in a scratch deck, ngspice ignores nodesets on nets inside
+  the top cell's blocks, and with those nodesets in the bench the loop's -40 dBm sweep
+  level no longer settled at any corner (CI of commit afd61cc), so they were taken out
+  again. Not fixed.
 
 ## Detectors, comparator and reference
 
