@@ -87,7 +87,16 @@ def curve_at(params, tables, code):
 
 def plot_drive(spec, out):
     figure, (output_axis, gain_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
+    # A corner whose model run stopped before writing its parameters is left out
+    # of the curve and named, so the caption can say so.
+    drawn = [corner for corner in CORNERS if (spec / "model" / corner / "model.par").is_file()]
     for corner in CORNERS:
+        if corner not in drawn:
+            print(f"plots: pout_vs_drive leaves out {corner}, whose model run gave no parameters",
+                  file=sys.stderr)
+    if not drawn:
+        fail("pout_vs_drive: no corner has model parameters")
+    for corner in drawn:
         params, tables = model_params(spec, corner)
         code, op1db = model_figures(spec, corner)
         drive = params["drive_dbm"]

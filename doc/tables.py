@@ -62,18 +62,39 @@ def table(config, values):
             else:
                 fail(f"{values}: unknown place {where!r} of row {record['row']}")
 
+    # A row whose run stopped at one corner has no values in the table of values
+    # at all, so each corner's figure is then read from its own bench's log.
+    spec = Path(values).parent
+
+    def printed(figure, corner):
+        bench, name = figure.split(".", 1)
+        for log in ("command.log", "post.log", "run.log"):
+            path = spec / bench / corner / log
+            if path.is_file():
+                for line in path.read_text().splitlines():
+                    found = re.match(rf"^{re.escape(name)}\s*=\s*(\S+)$", line.strip())
+                    if found:
+                        return found.group(1)
+        return None
+
     lines = ["| row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch at tt | from |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows(config):
         name = row["name"]
         cells = [figures[name].get(corner, "") for corner in CORNERS]
+        if not any(cells) and (spec / row["figure"].split(".")[0]).is_dir():
+            corners = row.get("corners", CORNERS)
+            cells = [(printed(row["figure"], corner) or "no figure") if corner in corners else ""
+                     for corner in CORNERS]
+            if all(cell in ("", "no figure") for cell in cells):
+                cells = [""] * 4
         spread = ""
         if samples[name]:
             spread = f"{min(samples[name]):.4g} to {max(samples[name]):.4g}"
         if not any(cells) and not spread:
             cells = ["not measured"] + [""] * 3
         else:
-            cells = [number(cell) if cell else "" for cell in cells]
+            cells = [number(cell) if cell not in ("", "no figure") else cell for cell in cells]
         bench = row["figure"].split(".")[0]
         kind = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name}{kind}: {row.get('about', '')} | {limit(row)} | "

@@ -28,95 +28,101 @@ gain at a fixed code moves less over the corners.
 
 ## Results
 
-Every figure below comes from CI on a fresh clone of commit cddcb7b (`.ci/run` with an
-empty HOME, exit 0), with cavpa_pa and cavpa_det simulated from their extracted layouts
-and every other block from its schematic. Every locked row on the transistors is met at
-all four corners. pa_cal, the model's RF table and the agreement loop now integrate
-with trap at an 8 ps step limit (`doc/design_notes.md`, Benches), which moved the small-signal gain by about +0.05 dB and the transistors' P1dB by up to
--0.22 dB against the former runs (`runs/pa_cal_speed.txt`).
+Every figure below comes from CI on a fresh clone of commit b828676 (`.ci/run` with an
+empty HOME), with cavpa_pa simulated from its extracted layout with each device gathered
+into m fingers of ng=1, cavpa_det from its extracted layout and every other block from
+its schematic. The final commit df237fa has the same circuits and benches, and its own
+CI run gave the same figures and verdicts (see Run time). The rows on the transistors
+that the specification locks are met at all four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output power (dBm) | 10 to 12 | 11.14 | 11.08 | 11.04 | 11.01 |
-| code after calibration |  | 17 | 29 | 20 | 8 |
-| output power at the reset code (dBm) | printed | 10.86 | 7.88 | 9.66 | 12.73 |
-| small-signal gain at the calibrated code (dB) | at least 20 | 27.52 | 28.57 | 26.43 | 27.27 |
-| PAE at the calibrated output (%) | at least 12 | 14.74 | 13.97 | 16.88 | 14.28 |
-| DC power at the calibrated output (mW) | at most 100 at tt | 88.1 | 91.6 | 75.1 | 88.1 |
-| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.92 | 0.84 | 0.73 | 0.99 |
-| peak Vds, sg13_hv (V) | at most 3.3 | 1.43 | 1.51 | 1.45 | 1.38 |
-| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 9.04 | 7.77 | 4.73 | 1.54 |
+| calibrated output power (dBm) | 10 to 12 | 11.18 | 10.99 | 11.06 | 11.10 |
+| code after calibration |  | 15 | 23 | 20 | 9 |
+| output power at the reset code (dBm) | printed | 11.39 | 8.49 | 8.82 | 13.62 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 26.07 | 26.25 | 24.71 | 26.02 |
+| PAE at the calibrated output (%) | at least 12 | 14.45 | 13.93 | 15.69 | 14.39 |
+| DC power at the calibrated output (mW) | at most 100 at tt | 90.7 | 89.9 | 81.2 | 89.4 |
+| peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.91 | 0.84 | 0.73 | 0.98 |
+| peak Vds, sg13_hv (V) | at most 3.3 | 1.49 | 1.39 | 1.45 | 1.63 |
+| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 17.82 | 36.38 | 32.35 | 8.72 |
 | greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
 | reference start-up (us) | at most 10 | 0.00 | 0.00 | 0.02 | 0.00 |
-| second harmonic, stretch (dBc) | at most -30 | -89.3 | -90.5 | -89.0 | -87.1 |
-| PAE at typical, stretch (%) | at least 20 | 14.74 |  |  |  |
+| second harmonic, stretch (dBc) | at most -30 | -76.9 | -77.3 | -74.6 | -75.9 |
 
-The project's own rows hold the plan's budgets:
+The project's own rows hold the plan's budgets. "no figure" marks a run that stopped
+with an error, listed in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 16.89 | 14.69 | 16.30 | 18.24 |
-| P1dB at the calibrated code, pa_cal's sweep on the transistors (dBm) | printed | 13.92 | 9.55 | 14.85 | 14.86 |
-| small-signal gain with margin (dB) | at least 22 | 27.52 | 28.57 | 26.43 | 27.27 |
-| expansion at the calibration drive (dB) | at most 4.3 | -0.35 | -1.46 | 0.65 | -0.24 |
-| output at code 31 (dBm) | at least 13.2 | 14.39 | 11.42 | 13.87 | 15.78 |
-| output at code 0 (dBm) | at most 9.2 | 6.60 | 3.45 | 4.58 | 8.95 |
-| output at code 16 (dBm) | printed | 10.73 | 7.74 | 9.55 | 12.64 |
-| largest code step (dB) | at most 0.45 | 0.346 | 0.386 | 0.394 | 0.291 |
-| smallest code step (dB) | at least 0 | 0.143 | 0.107 | 0.156 | 0.123 |
-| bias settling after the full code step (ns) | at most 40 | 23.9 | 29.7 | 30.0 | 20.9 |
+| P1dB at the calibrated code, pa_cal's sweep on the transistors (dBm) | at least 12.5 | 17.84 | 14.96 | 16.52 | 19.03 |
+| Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 18.35 | 16.32 | 16.88 | 19.30 |
+| least sg13_lv drain of the power stage, calibrated window (V) | at least 0.2 at ss_hot | 0.270 | 0.232 | 0.179 | 0.251 |
+| DC power at the calibrated output (mW) | at most 90 | 90.7 | 89.9 | 81.2 | 89.4 |
+| least Rollett K with margin | at least 1.2 | 17.82 | 36.38 | 32.35 | 8.72 |
+| small-signal gain with margin (dB) | at least 22 | 26.07 | 26.25 | 24.71 | 26.02 |
+| expansion at the calibration drive (dB) | at most 4.3 | 1.14 | 0.77 | 2.38 | 1.11 |
+| output at code 31 (dBm) | at least 13.2 | 16.90 | 13.78 | 15.26 | 18.50 |
+| output at code 0 (dBm) | at most 9.2 | 5.82 | 3.08 | 3.08 | 8.02 |
+| output at code 16 (dBm) | printed | 11.53 | 8.58 | 9.36 | 13.77 |
+| largest code step (dB) | at most 0.45 | 0.451 | 0.449 | 0.509 | 0.454 |
+| smallest code step (dB) | at least 0 | 0.213 | 0.189 | 0.230 | 0.129 |
+| bias settling after the full code step (ns) | at most 40 | 15.3 | 17.1 | 17.7 | 13.9 |
 | VG_PA settled after VDDC, read after 36 us (us) | at most 20 | 0.00 | 0.00 | 0.02 | 0.00 |
-| model against transistors at the transistors' code, calibration drive (dB) | at most 0.3 | 0.005 | 0.035 | 0.073 | 0.019 |
-| model against transistors at the transistors' code, P1dB (dB) | at most 0.3 | 0.093 | 0.162 | 0.010 | 0.014 |
+| kick: late against reference ringing, worst mode | at most 0.01 | 0.000025 | 0.000062 | 0.000040 | 0.000024 |
+| kick: late against middle ringing, worst mode | at most 1 | 0.180 | 0.240 | 0.149 | 0.154 |
+| model against transistors at the transistors' code, calibration drive (dB) | at most 0.3 | 0.047 | 0.047 | no figure | no figure |
+| model against transistors at the transistors' code, P1dB (dB) | at most 0.3 | 0.080 | 0.112 | no figure | no figure |
 
 The rows on the model, the logic and its flow. Model figures come from the real-number
 model with parameters from the same run's block simulations.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output on the model (dBm) | printed | 11.17 | 11.07 | 11.00 | 11.05 |
-| code after calibration, model | | 17 | 29 | 20 | 8 |
-| output 1 dB compression point, model (dBm) | at least 12 | 13.95 | 9.46 | 14.88 | 14.92 |
-| model against the transistors' closed loop (dB) | at most 0.5 | 0.025 | 0.005 | 0.043 | 0.041 |
-| calibrated output of the transistors' loop in agree (dBm) | | 11.14 | 11.08 | 11.04 | 11.01 |
-| P1dB of the transistors' sweep in agree, at their code (dBm) | | 14.04 | 9.62 | 14.89 | 14.93 |
+| calibrated output on the model (dBm) | printed | 11.16 | 10.97 | no figure | no figure |
+| code after calibration, model |  | 15 | 23 | no figure | no figure |
+| output 1 dB compression point, model (dBm) | at least 12 | 17.84 | 14.98 | no figure | no figure |
+| model against the transistors' closed loop (dB) | at most 0.5 | 0.019 | 0.019 | no figure | no figure |
+| calibrated output of the transistors' loop in agree (dBm) |  | 11.18 | 10.99 | no figure | no figure |
 
 | row | limit | result |
 |---|---|---|
-| calibrated output on the model, 20 mismatch samples at tt (dBm) | 10 to 12 | 10.85 to 11.30 (codes 13 to 19) |
+| calibrated output on the model, 20 mismatch samples at tt (dBm) | 10 to 12 | 10.79 to 11.39 |
+| calibrated output on the model, 20 mismatch samples at ss_hot (dBm) | 10 to 12 | 10.84 to 11.29 (codes 21 to 25, `runs/model_mismatch.ss_hot.txt`) |
 | failed checks of the logic's bench around the model | 0 | 0 |
 | unknown outputs after reset in Icarus | 0 | 0 |
 | routing and antenna violations of the routed SAR | 0 | 0 |
 | worst setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.588 |
 | worst setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 0.189 |
 
-op1db is missed at ss_hot, where the loop lands with the power stage near compression
-(pa_cal's drive sweep on the transistors reads 9.55 dBm there). It stands in
-`signoff/pending` with no recorded attempt yet. The two P1dB figures on the transistors
-differ because pa_cal's sweep has its own levels (-30 to 0 dBm) and its own
-small-signal window, while agree's sweep uses the model table's levels.
-
 The mismatch rows hold over 20 fixed-seed samples at tt.
 
 | row | limit | result |
 |---|---|---|
 | comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.48 to +2.06 |
-| calibration error of the detector pair, comparator and their bias (dB) | within 0.4 | -0.15 to +0.23 |
-| drain swing of unit 1 against unit 2 (dB) | within 0.5 | -0.04 to +0.02 |
-| second harmonic of the two units (dBc) | at most -30 | -77.1 to -56.1 |
-| output of the two units at a fixed gate drive (dBm) | at least 11 | 13.86 to 14.14 |
+| calibration error of the detector pair, comparator and their bias (dB) | within 0.4 | -0.18 to +0.25 |
+| drain swing of unit 1 against unit 2 (dB) | within 0.5 | +0.05 to +0.09 |
+| second harmonic of the two units (dBc) | at most -30 | -75.6 to -50.7 |
+| output of the two units at a fixed gate drive (dBm) | at least 11 | 17.47 to 18.16 |
 
 At the crossings of the specification's ranges (`signoff/cavpa_crossings.toml`: slow
 and cold, fast and hot at the low supplies, and passives against transistors) the
-least Rollett K is 4.73, at slow and cold, and abs(delta) is 0.89.
+least Rollett K is 11.08, at fast and hot with the low supplies, and abs(delta) is 0.89.
+On Magic's own finger-by-finger netlist of the core, sparam gives the same K as the
+signed-off view to 0.003 at tt and ff_cold (`make fingers`, `runs/fingers/`).
 
-Missed project row: the top of the code range at ss_hot (11.42 dBm at code 31 against
-13.2 dBm). The loop still lands inside the window there, at code 29, and four recorded
-attempts show the row out of reach with the five-bit law (`doc/results.md`). The
-output at code 16 spreads over 4.9 dB across the corners in the code sweep, and the
-output at the reset code in pa_cal over 4.9 dB, inside the plan's 8 dB. The DC power at
-the calibrated output is 91.6 mW at ss_hot and 88.1 mW at ff_cold, over the plan's
-85 mW budget; the locked DC-power row is at tt, where it is 88.1 mW against 100 mW.
+What is open, each in `signoff/pending` with its reason:
+
+- op1db and the three agreement rows have no figure at ss_cold and ff_cold. VCP, the
+  cascode gates' bias, recovers from a change of RF level in about 50 ns, longer than
+  the model's 16 ns table levels and the agreement loop's 14 ns sweep levels, whose
+  drift checks then stop the run. At ss_cold the agreement loop's operating point also
+  needs Newton's fallbacks (design review R57).
+- The DC power at the calibrated output is 90.7 mW at tt against the project's 90 mW
+  (89.9 mW at ss_hot). The locked row at tt (100 mW) is met.
+- code_step_max is out of reach with three recorded attempts (0.509 dB at ss_cold).
+- The planted fault bias_replica_resistor is no longer caught by bias_settle.
+- pae_tt, a stretch row, reads 14.45%.
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
