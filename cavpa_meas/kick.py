@@ -162,7 +162,7 @@ def measure(cases, floors, kick=KICK):
                 quiet.append((node, code, mode, excitation))
                 continue
 
-            # A middle window under ten floors says nothing of growth, so ten floors stand in
+            # A middle window under RESOLVED floors says nothing of growth, so they stand in
             excited_modes[code].add(mode)
             resolved = RESOLVED * noise["late"]
             figures[f"{name}_{mode}_decay"] = late / reference

@@ -131,9 +131,9 @@ XCC VCAS VSS cap_cmim w=58u l=58u                       ; 5 pF returns the casco
 * density of the 46 mA peak that the sg13_lv device draws at the top code at
 * ss_hot, so the cascode passes that peak with its source near 0.25 V, and
 * VCP follows the corner. At ss_hot the replica asks for more than VPA, and
-* the 1:1 mirror's output device then sits in triode just below it. The
-* 0.24 mA also charges the core's MIMs and cascode gates (about 30 pF) within
-* 0.3 us of start-up, before RSTN can rise.
+* the 1:1 mirror's output device then sits in triode about 0.1 V below it.
+* The 0.24 mA also charges the core's MIMs and cascode gates (about 30 pF)
+* to within 0.3% about 0.4 us after the supplies ramp.
 XNV ZV NB VSS VSS sg13_lv_nmos w=192u l=2u ng=96         ; 0.24 mA
 XCV NV NCB ZV VSS sg13_lv_nmos w=96u l=0.5u ng=96
 XPV NV NV VPA VPA sg13_hv_pmos w=480u l=0.45u ng=48

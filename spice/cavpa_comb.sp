@@ -34,7 +34,7 @@ K2BS L2B LS 0.65
 * CENTRE TAPS
 * Only the common mode of each unit flows in its centre tap. The neutralising
 * MIMs double the common-mode coupling from drain to cascode source, and the
-* common mode near 5 GHz then rang up to 0.3 V with the taps on VPA. 10 ohm
+* common mode near 5 GHz then rang at 0.14 V RMS with the taps on VPA. 10 ohm
 * beside 0.5 nH in each tap damps it and passes the DC.
 LCT1 CT1 VPA 0.5n
 RCT1 CT1 VPA 10

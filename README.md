@@ -31,8 +31,9 @@ gain at a fixed code moves less over the corners.
 Every figure below comes from CI on a fresh clone of commit b828676 (`.ci/run` with an
 empty HOME), with cavpa_pa simulated from its extracted layout with each device gathered
 into m fingers of ng=1, cavpa_det from its extracted layout and every other block from
-its schematic. The final commit df237fa has the same circuits and benches, and its own
-CI run gave the same figures and verdicts (see Run time). The rows on the transistors
+its schematic. The final commit df237fa has the same circuits and benches, and CI on a
+fresh clone of it gave the same figures in every table below and the same verdicts
+(see Run time). The rows on the transistors
 that the specification locks are met at all four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -299,42 +300,44 @@ MIM (4.1 fF on D2P).
 
 ## Run time
 
-CI on a fresh clone of commit cddcb7b, with an empty HOME on the 8-core machine, took
-1531 s of wall time (25.5 minutes). One code-sweep run outside CI shared the machine
-during CI's first minutes (its set-up and tests), and nothing else ran. `make test` used
-169.6 CPU-minutes in all (user and system time of everything that it ran, from GNU
+CI on a fresh clone of commit df237fa, with an empty HOME on the 8-core machine and
+nothing else running, took 1666 s of wall time (27.8 minutes) and exited 0. `make test`
+used 185.3 CPU-minutes in all (user and system time of everything that it ran, from GNU
 time), within the 200 CPU-minutes that let a 2-core machine finish CI in under two
-hours. The ngspice runs summed from the run folders come to 165.4 CPU-minutes over
-142 runs (`make runtime`):
+hours. The ngspice runs summed from the run folders come to at least 169.5
+CPU-minutes over 142 of 146 runs (`make runtime`). The model and agreement runs at
+ss_cold and ff_cold stopped with an error (see Results), so they left no CPU record.
+Whole runs of those four would take about 21 CPU-minutes (the model at about 210 s and
+the agreement loop at about 440 s a corner, as at tt and ss_hot), part of which the
+stopped runs already spent, so a sign-off in which they complete could reach about 206
+CPU-minutes, over the 200 CPU-minute budget. That is not measured.
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
 |---|---|---|---|---|---|
-| cavpa | model (4 corners, 20 samples at tt) | 24 | 35.7 | 62.3 | 221.4 |
-| cavpa | pa_cal | 4 | 33.3 | 491.9 | 505.5 |
-| cavpa | agree | 4 | 29.2 | 411.6 | 462.5 |
-| cavpa | det_cal (20 samples at tt) | 20 | 23.1 | 68.5 | 70.2 |
-| cavpa | codesweep | 4 | 21.4 | 296.2 | 355.2 |
-| cavpa | cmp_offset (20 samples at tt) | 20 | 6.7 | 18.9 | 21.8 |
-| cavpa | cmp_offset, fault cmp_load_length | 20 | 6.6 | 18.9 | 21.4 |
-| cavpa | units (20 samples at tt) | 20 | 3.4 | 9.9 | 10.9 |
-| cavpa | settle, fault bias_replica_resistor | 4 | 1.9 | 26.7 | 29.2 |
-| cavpa | settle | 4 | 1.8 | 26.6 | 28.4 |
-| cavpa | startup | 4 | 1.2 | 18.2 | 19.0 |
-| cavpa | sparam | 4 | 0.1 | 0.8 | 0.9 |
-| cavpa | flow | 1 | not ngspice (OpenROAD), 53 s wall | | |
-| cavpa | logic | 1 | not ngspice (Icarus), 2 s wall | | |
-| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 3 s wall | | |
-| cavpa_crossings | sparam | 4 | 0.1 | 0.7 | 0.9 |
-| cavpa_det | det | 3 | 0.7 | 13.8 | 14.4 |
-| cavpa_pa | pa_core | 3 | 0.2 | 3.7 | 3.9 |
+| cavpa | pa_cal | 4 | 35.0 | 515.0 | 533.2 |
+| cavpa | model | 24 | 33.0 (2 with no CPU record) | 72.5 | 217.6 |
+| cavpa | codesweep | 4 | 25.9 | 338.6 | 445.8 |
+| cavpa | det_cal | 20 | 24.5 | 71.5 | 76.2 |
+| cavpa | agree | 4 | 14.5 (2 with no CPU record) | 425.7 | 446.9 |
+| cavpa | kick | 4 | 13.3 | 195.2 | 203.5 |
+| cavpa | cmp_offset | 20 | 7.0 | 19.0 | 25.9 |
+| cavpa | cmp_offset, fault cmp_load_length | 20 | 6.3 | 18.0 | 19.9 |
+| cavpa | units | 20 | 3.6 | 10.2 | 11.8 |
+| cavpa | settle | 4 | 2.1 | 29.3 | 35.0 |
+| cavpa | settle, fault bias_replica_resistor | 4 | 2.1 | 29.7 | 33.3 |
+| cavpa | startup | 4 | 1.2 | 17.8 | 19.2 |
+| cavpa | sparam | 4 | 0.1 | 0.9 | 1.0 |
+| cavpa | flow | 1 | not ngspice (OpenROAD), 58 s wall |  |  |
+| cavpa | logic | 1 | not ngspice (Icarus), 2 s wall |  |  |
+| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 2 s wall |  |  |
+| cavpa_crossings | sparam | 4 | 0.0 | 0.7 | 0.8 |
+| cavpa_det | det | 3 | 0.7 | 13.6 | 14.3 |
+| cavpa_pa | pa_core | 3 | 0.2 | 2.8 | 3.9 |
 
-The sign-off of `signoff/cavpa.toml` took 1220 s for its rows and 201 s for its planted
-faults. The other 4.2 CPU-minutes of `make test` are all that is not ngspice: the
-set-up, the tests, Icarus, OpenROAD, DRC, LVS, the extractions and the posts. pa_cal took 24 to 27 CPU-minutes a corner before its integration
-settings were changed (`runs/pa_cal_speed.txt`), and the agreement bench's loop now
-starts from the settled bias with RSTN released at 45 ns. These are CPU times of
-single-threaded runs that shared the 8 cores, so a run alone on an idle machine can
-take slightly less.
+The kick bench is new in this run (13.3 CPU-minutes). pa_cal and the code sweep take
+longer than on the former stage (33.3 and 21.4 CPU-minutes in CI of cddcb7b), because
+the extracted core carries more capacitors. These are CPU times of single-threaded runs
+that shared the 8 cores.
 
 ### How the table is made
 
