@@ -1,15 +1,17 @@
 # cavpa
 
 cavpa is a 2.44 GHz transmit power amplifier IP for a wireless microcontroller on IHP
-SG13G2. It delivers +11 dBm into 50 ohm and holds it within 1 dB by calibrating its
-bias once at start-up. Two differential cascode units (sg13_lv common-source devices
+SG13G2. It calibrates its bias at start-up to +11 dBm into 50 ohm within 1 dB over
+process, supply and temperature. The code is then held, so the window holds at the
+temperature and supplies present during the calibration, and RSTN is pulsed to calibrate
+again after they change. Two differential cascode units (sg13_lv common-source devices
 under sg13_hv cascodes) share one parallel-combining output transformer, which adds
 their currents and transforms the 50 ohm load for each unit. The cascode gates sit on
 their own net, VCP, which an sg13_hv replica sets 0.25 V plus a cascode's gate voltage
 at its peak current density above ground, so the sg13_lv drains keep their headroom at
 every corner. MIMs from each drain to the other side's cascode source cancel the
-coupling of the cascodes' own drain and source stripes. A square-law detector on the output is
-compared with a matched replica driven by a reference tone, and a 20 MHz
+coupling of the cascodes' own drain and source stripes. A square-law detector on the
+output is compared with a matched replica driven by a reference tone, and a 20 MHz
 successive-approximation loop sets the 5-bit code. The code sets the driver's class-A
 current (about 1.4x for every eight codes) and the power stage's gate bias (a fixed
 pedestal, with a slope over the top eight codes). The reference unit is 60% constant-gm

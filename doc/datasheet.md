@@ -1,11 +1,12 @@
 # cavpa datasheet
 
 cavpa is a 2.44 GHz transmit power amplifier IP for a wireless microcontroller on IHP
-SG13G2. It delivers +11 dBm into 50 ohm and holds it within 1 dB over process, supply
-and temperature by calibrating its bias once at start-up. Two differential cascode units
-(sg13_lv under sg13_hv) share one parallel-combining output transformer. The cascode
-gates sit on their own bias, which follows the corner so that the sg13_lv drains keep
-their headroom. A square-law
+SG13G2. It calibrates its bias at start-up to +11 dBm into 50 ohm within 1 dB over
+process, supply and temperature. The code is then held, so the window holds at the
+temperature and supplies present during the calibration, and RSTN is pulsed to calibrate
+again after they change. Two differential cascode units (sg13_lv under sg13_hv) share
+one parallel-combining output transformer. The cascode gates sit on their own bias,
+which follows the corner so that the sg13_lv drains keep their headroom. A square-law
 detector on the output is compared with a matched replica driven by a reference tone,
 and a 20 MHz successive-approximation loop sets the 5-bit code that biases the driver
 and the power stage.
