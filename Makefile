@@ -6,7 +6,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 DESIGN_BENCHES := detpair cmp cal codesweep drivesweep headroom settle cmp_offset det_cal units
 
-.PHONY: all setup logic pa_cal model model-mismatch agree logic-bench flow datasheet test pytest logic-test signoff runtime $(DESIGN_BENCHES) attempt crossings fingers layout layout-png extract clean FORCE
+.PHONY: all setup logic pa_cal model model-mismatch agree logic-bench flow datasheet test pytest logic-test signoff runtime $(DESIGN_BENCHES) attempt crossings cmp-grid fingers layout layout-png extract clean FORCE
 
 all: pa_cal
 
@@ -143,6 +143,18 @@ runs/crossings/%.txt: setup FORCE
 	mkdir -p runs/crossings
 	echo "# Written by make crossings" > $@
 	$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* | tee -a $@
+
+# COMPARATOR GRID
+# det_cal at the 27 crossings of process, both supplies and temperature, with
+# the comparator at the detectors' own common mode, outside CI.
+GRID_CORNERS := $(foreach process,tt ss ff,$(foreach temp,cold room hot,$(foreach supply,low mid high,$(process)_$(temp)_$(supply))))
+
+cmp-grid: $(foreach corner,$(GRID_CORNERS),runs/cmp_grid/det_cal.$(corner).txt)
+
+runs/cmp_grid/det_cal.%.txt: setup FORCE
+	mkdir -p runs/cmp_grid
+	echo "# Written by make cmp-grid" > $@
+	$(SIGNOFF) sim benches/cmp_grid.toml det_cal --corner $* --out build/cmp_grid/$* | tee -a $@
 
 FORCE:
 

@@ -557,3 +557,9 @@ yet, with the reason.
        moving by 6.4 dB (scratch runs). A VCP that recovers within a few ns needs a
        buffer with headroom above VCP, which VPA does not give at ss_hot.
      - The rows stand in ``signoff/pending`` with their reason (run: see README).
+   * - R58
+     - At ff, 85 C and both supplies high, the comparator's preamp pair sits in
+       triode and the loop lands at 13.5 dBm.
+     - Blocks pout_cal
+     - The tail's reference resistor is rppd, like the loads.
+     - crossing_pout_cal and crossing_calibration_error (run: see README).

@@ -1,9 +1,13 @@
 .subckt cavpa_cmp INP INN CLK OUT VDDC VSS
 
 * PREAMP BIAS
-XRB VDDC NBIAS VSS rhigh w=0.5u l=48u b=0            ; 130 kohm, 6 uA at tt
+* The reference resistor is rppd like the loads, so the loads' drop follows
+* only VDDC less the diode's Vgs. It must stay below the pair's Vgs plus the
+* 0.25 V by which the detectors' common mode sits under VDDC at fast and hot,
+* less the pair's saturation voltage.
+XRB VDDC NBIAS VSS rppd w=0.5u l=420u b=0            ; 218 kohm, 3.8 uA at tt
 XMB NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
-XMT0 S NBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=4     ; 24 uA tail
+XMT0 S NBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=4     ; 15 uA, 0.29 V on each load at tt and 0.36 V at ff, 85 C, 1.32 V
 
 * PREAMP
 * The preamp carries the offset budget and holds the latch's kickback off the

@@ -74,7 +74,10 @@ while k < trials
   let vminus = vcm_cs - trial / 2
   alter vp dc = vplus
   alter vn dc = vminus
-  tran 20p 150n 0 200p
+
+* A 200 ps step limit left one mismatch sample at tt with "timestep too small"
+* on the supply node at a strobe.
+  tran 20p 150n 0 100p
   meas tran vsupply find v(vddc) at=145n
   meas tran vout find v(out) at=145n
   let difference = v(inn) - v(inp)

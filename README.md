@@ -201,6 +201,7 @@ and its bias with the extracted core (not kept).
 | `make extract` | extracts cavpa_pa with Magic and gathers each device's fingers into one instance of m fingers for simulation |
 | `make layout-png` | redraws the two layout pictures in `doc/` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the results under `runs/crossings/` |
+| `make -j4 cmp-grid` | runs det_cal, the comparator at the detectors' own common mode, at the 27 crossings of process, supplies and temperature and keeps the results under `runs/cmp_grid/` |
 | `make attempt PATCH=... BENCH=... CORNER=...` | applies a recorded attempt's patch to a copy of the committed tree, runs one bench there and keeps the record under `runs/attempts/` |
 | `make fingers` | runs sparam at tt and ff_cold on Magic's own finger-by-finger netlist of the core and on the signed-off view, and keeps both under `runs/fingers/` |
 | `make model-mismatch` | runs the model bench over 20 fixed-seed mismatch samples at ss_hot and keeps the record in `runs/model_mismatch.ss_hot.txt` |

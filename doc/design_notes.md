@@ -266,6 +266,27 @@ target is named.
   capacitance.
 - **The kit's rppd mismatch terms shift every resistor by about +1 sigma.** The
   shift is common to both sides of the preamp, so the offset does not move.
+- **The comparator answered with the wrong sense at fast and hot.** The preamp's tail
+  was mirrored from a 130 kohm rhigh on VDDC, whose resistance falls by a quarter at
+  the fast corner and by 13% from 27 to 85 C, while its loads are rppd. Its drop grew
+  from 0.38 V at tt to 0.62 V at ff, 85 C and 1.32 V, where the detectors' common mode
+  sits only 0.25 V under VDDC, and the pair's drains fell to within 5 mV of its common
+  source. The latch then decided on its own kickback. The closed loop at ff, 85 C,
+  1.6 V and 1.32 V landed on code 11 at 13.52 dBm, and det_cal found no balance within
+  0.75 dB at ff, 85 C with 1.2 V and with 1.32 V
+  (`runs/crossings/cmp_fault/`). The project's comparator benches hold the inputs at
+  VDDC - 0.3 V and ran at the four corners only, where the pair kept 0.18 V. Fix: the
+  reference resistor is a 218 kohm rppd, so the loads' drop follows only VDDC less a
+  Vgs (0.29 V at tt, 0.36 V at ff, 85 C, 1.32 V). Over the 27 crossings of process,
+  supply and temperature, with the inputs at the detectors' own common mode near the
+  balance, the pair keeps at least 0.115 V and a gain of 4.9 to 8.8 (scratch decks,
+  not kept), and det_cal finds the balance within 0.07 dB of 1.148 V at every one
+  (`make cmp-grid`). The lower drop costs gain at tt (6.3 against 7.1), which widens
+  the offset over the mismatch run to -2.69 to +2.19 mV. Each strobe's kick on the
+  detector outputs grows by about a tenth (0.069 V peak to peak at tt against 0.062 V,
+  scratch decks), and the carrier ripple at the comparator inputs reads 0.41 mV at
+  ff_cold against 0.37 mV, inside its 0.5 mV (`make detpair`). Halving the loads would
+  also have restored the headroom, but at half the gain at every corner.
 
 ## Benches
 

@@ -15,9 +15,9 @@ with both drawn blocks extracted, are in the README.
 | figure | budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | RFOUT amplitude at balance (V) | 1.148 within 0.1 dB | 1.1463 | 1.1473 | 1.1449 |
-| balance error (dB) | within 0.1 | -0.013 | -0.005 | -0.023 |
-| slope of DETM - DETR (mV/dB) | at least 30 | 52.9 | 42.3 | 64.5 |
-| f0 ripple at the comparator inputs, difference (mV) | at most 0.5 | 0.23 | 0.15 | 0.37 |
+| balance error (dB) | within 0.1 | -0.013 | -0.005 | -0.024 |
+| slope of DETM - DETR (mV/dB) | at least 30 | 52.9 | 42.2 | 64.5 |
+| f0 ripple at the comparator inputs, difference (mV) | at most 0.5 | 0.24 | 0.16 | 0.41 |
 | REFIN input capacitance (fF) | at most 150 | 67.2 | 66.4 | 69.7 |
 
 The detector gate bias in this bench is a fixed 10 uA bench source into the same diode
@@ -28,18 +28,38 @@ that the bias block uses. In the chip that current follows the reference, which 
 
 | bench | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `make cmp` | clock to output at 10 mV overdrive (ns) | 4.31 | 6.76 | 4.93 | 2.90 |
-| `make cmp` | clock to output below 0.1 mV overdrive (ns) | 8.36 | 12.95 | 9.77 | 5.53 |
-| `make cmp` | glitch on OUT between decisions (mV) | 2.5 | 2.0 | 2.6 | 2.5 |
-| `make cmp_offset` | offset without mismatch (mV) | 0.002 | 0.002 | -0.002 | 0.002 |
-| `make cmp_offset` | supply current (uA) | 53.6 | 42.2 | 32.2 | 69.1 |
-| `make det_cal` | calibration error without mismatch (dB) | -0.017 | -0.009 | -0.009 | -0.025 |
+| `make cmp` | clock to output at 10 mV overdrive (ns) | 4.34 | 6.96 | 4.95 | 2.73 |
+| `make cmp` | clock to output below 0.1 mV overdrive (ns) | 8.39 | 13.24 | 9.78 | 5.35 |
+| `make cmp` | glitch on OUT between decisions (mV) | 2.5 | 2.1 | 2.6 | 2.9 |
+| `make cmp_offset` | offset without mismatch (mV) | -0.002 | -0.002 | -0.002 | 0.002 |
+| `make cmp_offset` | supply current (uA) | 47.7 | 37.7 | 31.9 | 59.7 |
+| `make det_cal` | calibration error without mismatch (dB) | -0.016 | -0.008 | -0.009 | -0.025 |
 | `make cal` | final code against a stand-in comparator tripping above code 11 | 11 | | | |
 
 The 20-sample mismatch runs of the offset and calibration-error benches are rows of the
 sign-off run (README). The records `runs/cmp_offset.tt.samples20.txt` and
-`runs/det_cal.tt.samples20.txt` hold the same runs on the schematic detector pair:
--2.48 to +2.06 mV (mean plus and minus three sigma) and -0.134 to +0.077 dB.
+`runs/det_cal.tt.samples20.txt` hold the same runs made with `signoff sim` before the
+sign-off: -2.69 to +2.19 mV (mean plus and minus three sigma) and -0.183 to +0.251 dB,
+the latter with the extracted detector pair.
+
+### The comparator at the detectors' own common mode
+
+`make cmp-grid` runs det_cal at the 27 crossings of process (tt, ss and ff, with their
+passives), temperature (-40, 27 and 85 C) and supplies (1.4 V and 1.08 V, 1.5 V and
+1.2 V, 1.6 V and 1.32 V), with the extracted detector pair and VB_DET from the
+reference and the bias block. The comparator then sees the detectors' own common mode
+near the balance, which sits 0.25 to 0.37 V under VDDC (scratch decks, not kept).
+The records are in `runs/cmp_grid/`.
+
+| process | least calibration error (dB) | greatest calibration error (dB) |
+|---|---|---|
+| tt | 0.051 | 0.063 |
+| ss | 0.047 | 0.059 |
+| ff | 0.055 | 0.067 |
+
+The search steps by 0.012 dB, and at each process the figure moves only with
+temperature, by one step. The comparator's own benches (`make cmp`,
+`make cmp_offset`) hold the inputs at VDDC - 0.3 V.
 
 ## Bias settling
 
@@ -81,17 +101,23 @@ takes the schematics.
 | startup: reference settled after VDDC's 90% point (us) | 0.02 | 0.00 | 0.00 | 0.00 |
 | settle: slowest of VG_PA and VG_DRV (ns) | 30.0 | 20.2 | 20.8 | 27.9 |
 | det: balance error (dB) | -0.013 | -0.016 | -0.018 | -0.010 |
-| cmp_offset: offset without mismatch (mV) | -0.002 | 0.002 | 0.002 | 0.002 |
+| cmp_offset: offset without mismatch (mV) | -0.002 | -0.002 | 0.002 | -0.002 |
 | cal: final code against the stand-in comparator | 11 | 11 | 11 | 11 |
 
-Every block works at every crossing and no row is missed there. The det and
-cmp_offset records are from the design before the present reference and code laws,
-since neither bench contains the reference or the bias block. Before the power
-stage was enlarged, the amplifier was potentially unstable at code 31 with fast
-devices and slow passives (K of 0.30 near 2.39 GHz), because the neutralising MIMs
-follow the MIM corner while the overlap capacitance that they cancel follows the
-devices. That case is now kept as a row: `signoff/cavpa_crossings.toml` runs sparam
-at the four crossings in every sign-off run and holds K above 1 and |delta| below 1.
+Every block works at these four crossings and no row is missed there. The det
+records are from the design before the present reference and code laws, since that
+bench contains neither the reference nor the bias block. Before the power stage was
+enlarged, the amplifier was potentially unstable at code 31 with fast devices and slow
+passives (K of 0.30 near 2.39 GHz), because the neutralising MIMs follow the MIM corner
+while the overlap capacitance that they cancel follows the devices. That case is now
+kept as a row: `signoff/cavpa_crossings.toml` runs sparam at these four crossings and
+at fast and hot with the middle and high supplies (ff_hot_mid, ff_hot_high) in every
+sign-off run, and holds K above 1 and |delta| below 1.
+
+These four crossings left out fast and hot with the middle and high supplies, where the
+comparator's preamp had lost its headroom (design notes). The same configuration now
+holds the whole circuit's calibrated output within 10 to 12 dBm at ff_hot_high and
+det_cal's calibration error within 0.4 dB at ff_hot_mid and ff_hot_high (README).
 
 ## Recorded attempts
 
