@@ -30,28 +30,26 @@ gain at a fixed code moves less over the corners.
 
 ## Results
 
-Every figure below comes from CI on a fresh clone of commit b828676 (`.ci/run` with an
+Every figure below comes from CI on a fresh clone of commit 79a1b96 (`.ci/run` with an
 empty HOME), with cavpa_pa simulated from its extracted layout with each device gathered
 into m fingers of ng=1, cavpa_det from its extracted layout and every other block from
-its schematic. The final commit df237fa has the same circuits and benches, and CI on a
-fresh clone of it gave the same figures in every table below and the same verdicts
-(see Run time). The rows on the transistors
+its schematic. The later commits change only documents. The rows on the transistors
 that the specification locks are met at all four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output power (dBm) | 10 to 12 | 11.18 | 10.99 | 11.06 | 11.10 |
+| calibrated output power (dBm) | 10 to 12 | 11.18 | 10.99 | 11.06 | 11.11 |
 | code after calibration |  | 15 | 23 | 20 | 9 |
-| output power at the reset code (dBm) | printed | 11.39 | 8.49 | 8.82 | 13.62 |
+| output power at the reset code (dBm) | printed | 11.39 | 8.49 | 8.82 | 13.61 |
 | small-signal gain at the calibrated code (dB) | at least 20 | 26.07 | 26.25 | 24.71 | 26.02 |
-| PAE at the calibrated output (%) | at least 12 | 14.45 | 13.93 | 15.69 | 14.39 |
-| DC power at the calibrated output (mW) | at most 100 at tt | 90.7 | 89.9 | 81.2 | 89.4 |
+| PAE at the calibrated output (%) | at least 12 | 14.45 | 13.93 | 15.69 | 14.41 |
+| DC power at the calibrated output (mW) | at most 100 at tt | 90.7 | 89.9 | 81.2 | 89.3 |
 | peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.91 | 0.84 | 0.73 | 0.98 |
 | peak Vds, sg13_hv (V) | at most 3.3 | 1.49 | 1.39 | 1.45 | 1.63 |
 | least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 17.82 | 36.38 | 32.35 | 8.72 |
 | greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
 | reference start-up (us) | at most 10 | 0.00 | 0.00 | 0.02 | 0.00 |
-| second harmonic, stretch (dBc) | at most -30 | -76.9 | -77.3 | -74.6 | -75.9 |
+| second harmonic, stretch (dBc) | at most -30 | -76.9 | -77.3 | -74.6 | -75.8 |
 
 The project's own rows hold the plan's budgets. "no figure" marks a run that stopped
 with an error, listed in `signoff/pending` with its reason.
@@ -61,7 +59,7 @@ with an error, listed in `signoff/pending` with its reason.
 | P1dB at the calibrated code, pa_cal's sweep on the transistors (dBm) | at least 12.5 | 17.84 | 14.96 | 16.52 | 19.03 |
 | Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 18.35 | 16.32 | 16.88 | 19.30 |
 | least sg13_lv drain of the power stage, calibrated window (V) | at least 0.2 at ss_hot | 0.270 | 0.232 | 0.179 | 0.251 |
-| DC power at the calibrated output (mW) | at most 90 | 90.7 | 89.9 | 81.2 | 89.4 |
+| DC power at the calibrated output (mW) | at most 90 | 90.7 | 89.9 | 81.2 | 89.3 |
 | least Rollett K with margin | at least 1.2 | 17.82 | 36.38 | 32.35 | 8.72 |
 | small-signal gain with margin (dB) | at least 22 | 26.07 | 26.25 | 24.71 | 26.02 |
 | expansion at the calibration drive (dB) | at most 4.3 | 1.14 | 0.77 | 2.38 | 1.11 |
@@ -102,15 +100,20 @@ The mismatch rows hold over 20 fixed-seed samples at tt.
 
 | row | limit | result |
 |---|---|---|
-| comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.48 to +2.06 |
+| comparator offset, mean plus and minus three sigma (mV) | within 3 | -2.69 to +2.19 |
 | calibration error of the detector pair, comparator and their bias (dB) | within 0.4 | -0.18 to +0.25 |
 | drain swing of unit 1 against unit 2 (dB) | within 0.5 | +0.05 to +0.09 |
 | second harmonic of the two units (dBc) | at most -30 | -75.6 to -50.7 |
 | output of the two units at a fixed gate drive (dBm) | at least 11 | 17.47 to 18.16 |
 
 At the crossings of the specification's ranges (`signoff/cavpa_crossings.toml`: slow
-and cold, fast and hot at the low supplies, and passives against transistors) the
-least Rollett K is 11.08, at fast and hot with the low supplies, and abs(delta) is 0.89.
+and cold, fast and hot at low, middle and high supplies, and passives against
+transistors) the least Rollett K is 8.47, at fast and hot with the high supplies, and
+abs(delta) is 0.89. At fast and hot with both supplies high (ff, 85 C, 1.6 V and
+1.32 V) the whole circuit calibrates to 11.05 dBm on code 3, and the comparator,
+driven by the detector pair at the balance, flips 0.067 dB above 1.148 V there and
+with the middle supplies (det_cal). There the loop lands on 107.9 mW of DC power and
+11.78% PAE, which no row judges at a crossing.
 On Magic's own finger-by-finger netlist of the core, sparam gives the same K as the
 signed-off view to 0.003 at tt and ff_cold (`make fingers`, `runs/fingers/`).
 
@@ -126,6 +129,8 @@ What is open, each in `signoff/pending` with its reason:
 - code_step_max is out of reach with three recorded attempts (0.509 dB at ss_cold).
 - The planted fault bias_replica_resistor is no longer caught by bias_settle.
 - pae_tt, a stretch row, reads 14.45%.
+- The PAE of 11.78% at fast and hot with both supplies high is listed, not worked on.
+- `make test` used 224.2 CPU-minutes against the 200 CPU-minute budget (see Run time).
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
@@ -303,44 +308,48 @@ MIM (4.1 fF on D2P).
 
 ## Run time
 
-CI on a fresh clone of commit df237fa, with an empty HOME on the 8-core machine and
-nothing else running, took 1666 s of wall time (27.8 minutes) and exited 0. `make test`
-used 185.3 CPU-minutes in all (user and system time of everything that it ran, from GNU
-time), within the 200 CPU-minutes that let a 2-core machine finish CI in under two
-hours. The ngspice runs summed from the run folders come to at least 169.5
-CPU-minutes over 142 of 146 runs (`make runtime`). The model and agreement runs at
-ss_cold and ff_cold stopped with an error (see Results), so they left no CPU record.
-Whole runs of those four would take about 21 CPU-minutes (the model at about 210 s and
-the agreement loop at about 440 s a corner, as at tt and ss_hot), part of which the
-stopped runs already spent, so a sign-off in which they complete could reach about 206
-CPU-minutes, over the 200 CPU-minute budget. That is not measured.
+CI on a fresh clone of commit 79a1b96, with an empty HOME on the 8-core machine and
+nothing else running, took 2531 s of wall time (42.2 minutes) and exited 0. `make test`
+used 224.2 CPU-minutes in all (user and system time of everything that it ran, from GNU
+time), over the 200 CPU-minutes that let a 2-core machine finish CI in under two hours.
+The ngspice runs summed from the run folders come to at least 206.5 CPU-minutes over 147
+of 151 runs (`make runtime`). The model and agreement runs at ss_cold and ff_cold stopped
+with an error (see Results), so they left no CPU record.
+
+The crossings' new rows added 13.4 CPU-minutes (pa_cal at ff_hot_high, det_cal at
+ff_hot_mid and ff_hot_high, sparam at both), and the model's comparator law at its 100 ps
+step limit about 5 s a model run (2 CPU-minutes over the 24 runs). The rest of the rise from the 185.3
+CPU-minutes of CI of commit df237fa lies in benches that this change did not touch: the
+code sweep took 29.3 CPU-minutes against 25.9, and startup 20.5 to 23.9 s a run against
+17.8 to 19.2 s. startup at tt alone on the idle machine afterwards took 18.2 CPU-s, so a
+fully loaded machine now inflates each run's CPU time by about a quarter. Both figures
+stand as measured, and the overrun is listed in `signoff/pending`.
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
 |---|---|---|---|---|---|
-| cavpa | pa_cal | 4 | 35.0 | 515.0 | 533.2 |
-| cavpa | model | 24 | 33.0 (2 with no CPU record) | 72.5 | 217.6 |
-| cavpa | codesweep | 4 | 25.9 | 338.6 | 445.8 |
-| cavpa | det_cal | 20 | 24.5 | 71.5 | 76.2 |
-| cavpa | agree | 4 | 14.5 (2 with no CPU record) | 425.7 | 446.9 |
-| cavpa | kick | 4 | 13.3 | 195.2 | 203.5 |
-| cavpa | cmp_offset | 20 | 7.0 | 19.0 | 25.9 |
-| cavpa | cmp_offset, fault cmp_load_length | 20 | 6.3 | 18.0 | 19.9 |
-| cavpa | units | 20 | 3.6 | 10.2 | 11.8 |
-| cavpa | settle | 4 | 2.1 | 29.3 | 35.0 |
-| cavpa | settle, fault bias_replica_resistor | 4 | 2.1 | 29.7 | 33.3 |
-| cavpa | startup | 4 | 1.2 | 17.8 | 19.2 |
-| cavpa | sparam | 4 | 0.1 | 0.9 | 1.0 |
-| cavpa | flow | 1 | not ngspice (OpenROAD), 58 s wall |  |  |
+| cavpa | pa_cal | 4 | 38.0 | 565.6 | 578.4 |
+| cavpa | model | 24 | 36.2 (2 with no CPU record) | 76.8 | 219.6 |
+| cavpa | det_cal | 20 | 30.0 | 81.2 | 103.9 |
+| cavpa | codesweep | 4 | 29.3 | 382.8 | 493.5 |
+| cavpa | agree | 4 | 16.2 (2 with no CPU record) | 478.7 | 493.4 |
+| cavpa | kick | 4 | 14.3 | 212.4 | 217.5 |
+| cavpa | cmp_offset, fault cmp_load_length | 20 | 8.9 | 22.8 | 30.2 |
+| cavpa | cmp_offset | 20 | 7.2 | 20.1 | 25.0 |
+| cavpa | units | 20 | 5.0 | 12.6 | 20.8 |
+| cavpa | settle, fault bias_replica_resistor | 4 | 2.7 | 36.9 | 44.1 |
+| cavpa | settle | 4 | 2.7 | 33.4 | 46.7 |
+| cavpa | startup | 4 | 1.5 | 20.5 | 23.9 |
+| cavpa | sparam | 4 | 0.1 | 1.0 | 1.4 |
+| cavpa | flow | 1 | not ngspice (OpenROAD), 56 s wall |  |  |
 | cavpa | logic | 1 | not ngspice (Icarus), 2 s wall |  |  |
-| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 2 s wall |  |  |
-| cavpa_crossings | sparam | 4 | 0.0 | 0.7 | 0.8 |
-| cavpa_det | det | 3 | 0.7 | 13.6 | 14.3 |
-| cavpa_pa | pa_core | 3 | 0.2 | 2.8 | 3.9 |
+| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 4 s wall |  |  |
+| cavpa_crossings | pa_cal | 1 | 9.9 | 595.0 | 595.0 |
+| cavpa_crossings | det_cal | 2 | 3.3 | 97.1 | 101.3 |
+| cavpa_crossings | sparam | 6 | 0.2 | 1.0 | 4.0 |
+| cavpa_det | det | 3 | 0.8 | 14.8 | 15.5 |
+| cavpa_pa | pa_core | 3 | 0.2 | 4.2 | 4.9 |
 
-The kick bench is new in this run (13.3 CPU-minutes). pa_cal and the code sweep take
-longer than on the former stage (33.3 and 21.4 CPU-minutes in CI of cddcb7b), because
-the extracted core carries more capacitors. These are CPU times of single-threaded runs
-that shared the 8 cores.
+These are CPU times of single-threaded runs that shared the 8 cores.
 
 ### How the table is made
 
