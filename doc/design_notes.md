@@ -269,9 +269,9 @@ target is named.
 - **The comparator answered with the wrong sense at fast and hot.** The preamp's tail
   was mirrored from a 130 kohm rhigh on VDDC, whose resistance falls by a quarter at
   the fast corner and by 13% from 27 to 85 C, while its loads are rppd. Its drop grew
-  from 0.38 V at tt to 0.62 V at ff, 85 C and 1.32 V, where the detectors' common mode
+  from 0.38 V at tt to 0.64 V at ff, 85 C and 1.32 V, where the detectors' common mode
   sits only 0.25 V under VDDC, and the pair's drains fell to within 5 mV of its common
-  source. The latch then decided on its own kickback. The closed loop at ff, 85 C,
+  source (scratch decks). The latch then decided on its own kickback. The closed loop at ff, 85 C,
   1.6 V and 1.32 V landed on code 11 at 13.52 dBm, and det_cal found no balance within
   0.75 dB at ff, 85 C with 1.2 V and with 1.32 V
   (`runs/crossings/cmp_fault/`). The project's comparator benches hold the inputs at
