@@ -33,7 +33,8 @@ gain at a fixed code moves less over the corners.
 Every figure below comes from CI on a fresh clone of commit 79a1b96 (`.ci/run` with an
 empty HOME), with cavpa_pa simulated from its extracted layout with each device gathered
 into m fingers of ng=1, cavpa_det from its extracted layout and every other block from
-its schematic. The later commits change only documents. The rows on the transistors
+its schematic. The later commits change only documents and the generator of
+`make cmp-grid`'s configuration, which CI does not run. The rows on the transistors
 that the specification locks are met at all four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -130,7 +131,7 @@ What is open, each in `signoff/pending` with its reason:
 - The planted fault bias_replica_resistor is no longer caught by bias_settle.
 - pae_tt, a stretch row, reads 14.45%.
 - The PAE of 11.78% at fast and hot with both supplies high is listed, not worked on.
-- `make test` used 224.2 CPU-minutes against the 200 CPU-minute budget (see Run time).
+- `make test` used 205.7 CPU-minutes against the 200 CPU-minute budget (see Run time).
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
@@ -308,46 +309,46 @@ MIM (4.1 fF on D2P).
 
 ## Run time
 
-CI on a fresh clone of commit 79a1b96, with an empty HOME on the 8-core machine and
-nothing else running, took 2531 s of wall time (42.2 minutes) and exited 0. `make test`
-used 224.2 CPU-minutes in all (user and system time of everything that it ran, from GNU
+CI on a fresh clone of commit 79b315e, with an empty HOME on the 8-core machine and
+nothing else running, took 2314 s of wall time (38.6 minutes) and exited 0, with the same
+figures in every table above and the same verdicts as CI of 79a1b96. `make test` used
+205.7 CPU-minutes in all (user and system time of everything that it ran, from GNU
 time), over the 200 CPU-minutes that let a 2-core machine finish CI in under two hours.
-The ngspice runs summed from the run folders come to at least 206.5 CPU-minutes over 147
+The ngspice runs summed from the run folders come to at least 189.7 CPU-minutes over 147
 of 151 runs (`make runtime`). The model and agreement runs at ss_cold and ff_cold stopped
 with an error (see Results), so they left no CPU record.
 
-The crossings' new rows added 13.4 CPU-minutes (pa_cal at ff_hot_high, det_cal at
+The crossings' new rows take 12.4 CPU-minutes (pa_cal at ff_hot_high, det_cal at
 ff_hot_mid and ff_hot_high, sparam at both), and the model's comparator law at its 100 ps
-step limit about 5 s a model run (2 CPU-minutes over the 24 runs). The rest of the rise from the 185.3
-CPU-minutes of CI of commit df237fa lies in benches that this change did not touch: the
-code sweep took 29.3 CPU-minutes against 25.9, and startup 20.5 to 23.9 s a run against
-17.8 to 19.2 s. startup at tt alone on the idle machine afterwards took 18.2 CPU-s, so a
-fully loaded machine now inflates each run's CPU time by about a quarter. Both figures
-stand as measured, and the overrun is listed in `signoff/pending`.
+step limit about 5 s a model run (2 CPU-minutes over the 24 runs), against 185.3
+CPU-minutes in CI of commit df237fa. The overrun is listed in `signoff/pending`. CI of
+79a1b96, on the same machine and equally idle, used 224.2 CPU-minutes, with every bench's
+runs slower (startup 20.5 to 23.9 s a run against 17.5 to 18.3 s here), so the loaded
+machine's CPU times vary by about a tenth from run to run.
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
 |---|---|---|---|---|---|
-| cavpa | pa_cal | 4 | 38.0 | 565.6 | 578.4 |
-| cavpa | model | 24 | 36.2 (2 with no CPU record) | 76.8 | 219.6 |
-| cavpa | det_cal | 20 | 30.0 | 81.2 | 103.9 |
-| cavpa | codesweep | 4 | 29.3 | 382.8 | 493.5 |
-| cavpa | agree | 4 | 16.2 (2 with no CPU record) | 478.7 | 493.4 |
-| cavpa | kick | 4 | 14.3 | 212.4 | 217.5 |
-| cavpa | cmp_offset, fault cmp_load_length | 20 | 8.9 | 22.8 | 30.2 |
-| cavpa | cmp_offset | 20 | 7.2 | 20.1 | 25.0 |
-| cavpa | units | 20 | 5.0 | 12.6 | 20.8 |
-| cavpa | settle, fault bias_replica_resistor | 4 | 2.7 | 36.9 | 44.1 |
-| cavpa | settle | 4 | 2.7 | 33.4 | 46.7 |
-| cavpa | startup | 4 | 1.5 | 20.5 | 23.9 |
-| cavpa | sparam | 4 | 0.1 | 1.0 | 1.4 |
-| cavpa | flow | 1 | not ngspice (OpenROAD), 56 s wall |  |  |
+| cavpa | pa_cal | 4 | 35.6 | 523.9 | 542.2 |
+| cavpa | model | 24 | 34.3 (2 with no CPU record) | 73.9 | 219.1 |
+| cavpa | codesweep | 4 | 27.2 | 354.8 | 456.3 |
+| cavpa | det_cal | 20 | 26.5 | 75.3 | 86.5 |
+| cavpa | agree | 4 | 15.2 (2 with no CPU record) | 445.6 | 464.4 |
+| cavpa | kick | 4 | 14.0 | 205.3 | 213.9 |
+| cavpa | cmp_offset | 20 | 7.0 | 19.1 | 27.8 |
+| cavpa | cmp_offset, fault cmp_load_length | 20 | 6.9 | 18.5 | 23.1 |
+| cavpa | units | 20 | 3.7 | 10.4 | 13.3 |
+| cavpa | settle | 4 | 2.4 | 33.6 | 39.3 |
+| cavpa | settle, fault bias_replica_resistor | 4 | 2.4 | 32.2 | 40.7 |
+| cavpa | startup | 4 | 1.2 | 17.5 | 18.3 |
+| cavpa | sparam | 4 | 0.1 | 0.8 | 1.0 |
+| cavpa | flow | 1 | not ngspice (OpenROAD), 53 s wall |  |  |
 | cavpa | logic | 1 | not ngspice (Icarus), 2 s wall |  |  |
-| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 4 s wall |  |  |
-| cavpa_crossings | pa_cal | 1 | 9.9 | 595.0 | 595.0 |
-| cavpa_crossings | det_cal | 2 | 3.3 | 97.1 | 101.3 |
-| cavpa_crossings | sparam | 6 | 0.2 | 1.0 | 4.0 |
-| cavpa_det | det | 3 | 0.8 | 14.8 | 15.5 |
-| cavpa_pa | pa_core | 3 | 0.2 | 4.2 | 4.9 |
+| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 2 s wall |  |  |
+| cavpa_crossings | pa_cal | 1 | 9.5 | 567.0 | 567.0 |
+| cavpa_crossings | det_cal | 2 | 2.7 | 79.8 | 80.6 |
+| cavpa_crossings | sparam | 6 | 0.2 | 1.0 | 3.2 |
+| cavpa_det | det | 3 | 0.7 | 14.0 | 15.2 |
+| cavpa_pa | pa_core | 3 | 0.2 | 4.0 | 5.4 |
 
 These are CPU times of single-threaded runs that shared the 8 cores.
 
