@@ -114,7 +114,7 @@ abs(delta) is 0.89. At fast and hot with both supplies high (ff, 85 C, 1.6 V and
 1.32 V) the whole circuit calibrates to 11.05 dBm on code 3, and the comparator,
 driven by the detector pair at the balance, flips 0.067 dB above 1.148 V there and
 with the middle supplies (det_cal). There the loop lands on 107.9 mW of DC power and
-11.78% PAE, which no row judges at a crossing.
+11.78% PAE, under the 12% of the row crossing_pae_cal.
 On Magic's own finger-by-finger netlist of the core, sparam gives the same K as the
 signed-off view to 0.003 at tt and ff_cold (`make fingers`, `runs/fingers/`).
 
@@ -130,7 +130,7 @@ What is open, each in `signoff/pending` with its reason:
 - code_step_max is out of reach with three recorded attempts (0.509 dB at ss_cold).
 - The planted fault bias_replica_resistor is no longer caught by bias_settle.
 - pae_tt, a stretch row, reads 14.45%.
-- The PAE of 11.78% at fast and hot with both supplies high is listed, not worked on.
+- crossing_pae_cal reads 11.78% PAE at fast and hot with both supplies high, against 12%.
 - `make test` used 205.7 CPU-minutes against the 200 CPU-minute budget (see Run time).
 
 The design-bench results, the crossings of the specification's ranges and the review
