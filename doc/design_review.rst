@@ -563,3 +563,10 @@ yet, with the reason.
      - Blocks pout_cal
      - The tail's reference resistor is rppd, like the loads.
      - crossing_pout_cal and crossing_calibration_error (run: see README).
+   * - R59
+     - At ff, 85 C and both supplies high the stage draws 44 mA quiescent, and the
+       calibrated output's PAE is 11.78%.
+     - Blocks crossing_pae_cal
+     - Open. Four threshold-referenced pedestals were tried, and each reaching 12%
+       broke a held row.
+     - crossing_pae_cal, listed (``runs/attempts/crossing_pae_cal.*``).

@@ -130,7 +130,9 @@ What is open, each in `signoff/pending` with its reason:
 - code_step_max is out of reach with three recorded attempts (0.509 dB at ss_cold).
 - The planted fault bias_replica_resistor is no longer caught by bias_settle.
 - pae_tt, a stretch row, reads 14.45%.
-- crossing_pae_cal reads 11.78% PAE at fast and hot with both supplies high, against 12%.
+- crossing_pae_cal is out of reach with four recorded attempts: 11.78% PAE at fast and hot
+  with both supplies high, against 12% (best attempt 12.90%, which breaks the 90 mW row at
+  ff_cold and the largest code step at ss_hot).
 - `make test` used 205.7 CPU-minutes against the 200 CPU-minute budget (see Run time).
 
 The design-bench results, the crossings of the specification's ranges and the review

@@ -118,3 +118,8 @@ Figures from CI on a fresh clone of commit 79a1b96.
 | unit_h2: second harmonic at RFOUT with the units drawn apart by mismatch | at most -30 dBc |  |  |  |  | -75.61 to -50.66 | transistors, cavpa_pa extracted finger by finger (m fingers of ng=1) and cavpa_det extracted |
 | unit_pout: output of both units into the combiner at a fixed gate drive, over the mismatch run | at least 11 dBm |  |  |  |  | 17.47 to 18.16 | transistors, cavpa_pa extracted finger by finger (m fingers of ng=1) and cavpa_det extracted |
 <!-- end of rows -->
+
+At fast devices, 85 C and both supplies at their maximum the loop lands on code 3 and
+the PAE at the calibrated output is 11.78%, under 12%, because the power stage's
+quiescent current rises with temperature and the code below 24 does not lower it
+(signoff sim of commit d76a081, `runs/crossings/pae_fault/`).

@@ -229,6 +229,30 @@ target is named.
   still 2% short when pa_cal releases RSTN at 495 ns, and the sweep at ff_cold read its
   -40 dBm level moving by 6.4 dB (scratch runs, not kept). Not fixed, see design review
   R57.
+- **The PAE at the calibrated output fell under 12% at fast and hot with both supplies
+  high.** At ff, 85 C, 1.6 V and 1.32 V the four sides of the power stage draw 43.9 mA
+  with no drive, against 25.6 mA at ff_cold and 27.8 mA at tt. The unit on PB rises 40%
+  from -40 to 85 C at ff, as its constant-gm share nearly doubles, and VCP rises by
+  0.17 V, which lifts the stage's sg13_lv drains above the replica's and adds about a
+  fifth to the stage's share. Below code 24 the code moves only the driver, so the loop
+  lands on code 3 and keeps the excess: 107.9 mW and 11.78% (crossing_pae_cal). Four
+  attempts took part of the pedestal from a new threshold-referenced line of the
+  reference (`runs/attempts/crossing_pae_cal.*`):
+  - all of it: 12.90%, but 91.06 mW at ff_cold and a 0.479 dB step into code 25 at
+    ss_hot;
+  - about half, scaled to hold ss_hot: 11.99%;
+  - the same with the replica and its DAC halved to save VDDC current: 12.10%, but the
+    agreement loop at tt read its -12 dBm level moving by 0.056 dB over its last 5 ns
+    and gave no figure;
+  - a third, with VCP's current from the new line as well: 12.23%, but 90.07 mW at
+    ff_cold.
+
+  The step into code 25 at ss_hot (0.449 dB) and the DC power at ss_hot (89.9 mW) and
+  ff_cold (89.35 mW) sit on their limits, so the pedestal can neither fall at ss_hot
+  nor rise at ff_cold. Within them the stage's current at fast and hot falls by about
+  a tenth, worth about 0.2 points of PAE, while a landing 0.2 dB low costs about as
+  much. A review of the plan of attempt 3, given only the specification and the plan,
+  found the same lack of margin. Not fixed, and the row is listed as out of reach.
 - **The agreement loop's operating point at ss_cold needs Newton's fallbacks.** With
   the replica on VPA, gmin and source stepping fail at ss_cold and ngspice reaches the
   operating point only by its transient method, which the agreement bench rightly
