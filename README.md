@@ -30,11 +30,11 @@ gain at a fixed code moves less over the corners.
 
 ## Results
 
-Every figure below comes from CI on a fresh clone of commit 79a1b96 (`.ci/run` with an
+Every figure below comes from CI on a fresh clone of commit c0b7fe1 (`.ci/run` with an
 empty HOME), with cavpa_pa simulated from its extracted layout with each device gathered
 into m fingers of ng=1, cavpa_det from its extracted layout and every other block from
-its schematic. The later commits change only documents and the generator of
-`make cmp-grid`'s configuration, which CI does not run. The rows on the transistors
+its schematic. CI of commits 79a1b96 and 79b315e, on the same circuits, gave the same
+figures. The rows on the transistors
 that the specification locks are met at all four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -311,46 +311,43 @@ MIM (4.1 fF on D2P).
 
 ## Run time
 
-CI on a fresh clone of commit 79b315e, with an empty HOME on the 8-core machine and
-nothing else running, took 2314 s of wall time (38.6 minutes) and exited 0, with the same
-figures in every table above and the same verdicts as CI of 79a1b96. `make test` used
-205.7 CPU-minutes in all (user and system time of everything that it ran, from GNU
-time), over the 200 CPU-minutes that let a 2-core machine finish CI in under two hours.
-The ngspice runs summed from the run folders come to at least 189.7 CPU-minutes over 147
-of 151 runs (`make runtime`). The model and agreement runs at ss_cold and ff_cold stopped
-with an error (see Results), so they left no CPU record.
+CI on a fresh clone of commit c0b7fe1, with an empty HOME on the 8-core machine and
+no other job of ours running, took 2540 s of wall time (42.3 minutes) and exited 0.
+`make test` used 230.3 CPU-minutes in all (user and system time of everything that it
+ran, from GNU time), over the 200 CPU-minutes that let a 2-core machine finish CI in
+under two hours. The ngspice runs summed from the run folders come to at least 211.0
+CPU-minutes over 147 of 151 runs (`make runtime`). The model and agreement runs at
+ss_cold and ff_cold stopped with an error (see Results), so they left no CPU record.
 
-The crossings' new rows take 12.4 CPU-minutes (pa_cal at ff_hot_high, det_cal at
-ff_hot_mid and ff_hot_high, sparam at both), and the model's comparator law at its 100 ps
-step limit about 5 s a model run (2 CPU-minutes over the 24 runs), against 185.3
-CPU-minutes in CI of commit df237fa. The overrun is listed in `signoff/pending`. CI of
-79a1b96, on the same machine and equally idle, used 224.2 CPU-minutes, with every bench's
-runs slower (startup 20.5 to 23.9 s a run against 17.5 to 18.3 s here), so the loaded
-machine's CPU times vary by about a tenth from run to run.
+The circuits and benches are those of CI of commit 79b315e, which used 205.7
+CPU-minutes, and the row crossing_pae_cal reads the pa_cal run that the crossings
+already made. Every bench's runs were slower here (pa_cal 606 to 656 s a run against
+524 to 542 s), as in CI of 79a1b96 (224.2 CPU-minutes), so this machine's CPU times
+vary by over a tenth from run to run. The overrun is listed in `signoff/pending`.
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
 |---|---|---|---|---|---|
-| cavpa | pa_cal | 4 | 35.6 | 523.9 | 542.2 |
-| cavpa | model | 24 | 34.3 (2 with no CPU record) | 73.9 | 219.1 |
-| cavpa | codesweep | 4 | 27.2 | 354.8 | 456.3 |
-| cavpa | det_cal | 20 | 26.5 | 75.3 | 86.5 |
-| cavpa | agree | 4 | 15.2 (2 with no CPU record) | 445.6 | 464.4 |
-| cavpa | kick | 4 | 14.0 | 205.3 | 213.9 |
-| cavpa | cmp_offset | 20 | 7.0 | 19.1 | 27.8 |
-| cavpa | cmp_offset, fault cmp_load_length | 20 | 6.9 | 18.5 | 23.1 |
-| cavpa | units | 20 | 3.7 | 10.4 | 13.3 |
-| cavpa | settle | 4 | 2.4 | 33.6 | 39.3 |
-| cavpa | settle, fault bias_replica_resistor | 4 | 2.4 | 32.2 | 40.7 |
-| cavpa | startup | 4 | 1.2 | 17.5 | 18.3 |
-| cavpa | sparam | 4 | 0.1 | 0.8 | 1.0 |
-| cavpa | flow | 1 | not ngspice (OpenROAD), 53 s wall |  |  |
-| cavpa | logic | 1 | not ngspice (Icarus), 2 s wall |  |  |
+| cavpa | pa_cal | 4 | 42.2 | 606.2 | 655.5 |
+| cavpa | model | 24 | 40.9 (2 with no CPU record) | 82.3 | 247.0 |
+| cavpa | codesweep | 4 | 30.6 | 419.8 | 485.9 |
+| cavpa | det_cal | 20 | 27.5 | 76.7 | 96.1 |
+| cavpa | agree | 4 | 16.9 (2 with no CPU record) | 496.8 | 517.5 |
+| cavpa | kick | 4 | 13.9 | 201.2 | 212.9 |
+| cavpa | cmp_offset, fault cmp_load_length | 20 | 7.6 | 20.1 | 25.9 |
+| cavpa | cmp_offset | 20 | 7.4 | 19.2 | 26.7 |
+| cavpa | units | 20 | 4.2 | 11.0 | 18.7 |
+| cavpa | settle, fault bias_replica_resistor | 4 | 2.5 | 33.6 | 41.5 |
+| cavpa | settle | 4 | 2.3 | 31.6 | 38.6 |
+| cavpa | startup | 4 | 1.4 | 18.7 | 22.0 |
+| cavpa | sparam | 4 | 0.1 | 0.8 | 1.1 |
+| cavpa | flow | 1 | not ngspice (OpenROAD), 68 s wall |  |  |
+| cavpa | logic | 1 | not ngspice (Icarus), 3 s wall |  |  |
 | cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 2 s wall |  |  |
-| cavpa_crossings | pa_cal | 1 | 9.5 | 567.0 | 567.0 |
-| cavpa_crossings | det_cal | 2 | 2.7 | 79.8 | 80.6 |
-| cavpa_crossings | sparam | 6 | 0.2 | 1.0 | 3.2 |
-| cavpa_det | det | 3 | 0.7 | 14.0 | 15.2 |
-| cavpa_pa | pa_core | 3 | 0.2 | 4.0 | 5.4 |
+| cavpa_crossings | pa_cal | 1 | 9.7 | 580.6 | 580.6 |
+| cavpa_crossings | det_cal | 2 | 2.6 | 76.9 | 78.1 |
+| cavpa_crossings | sparam | 6 | 0.2 | 0.8 | 2.6 |
+| cavpa_det | det | 3 | 0.9 | 15.9 | 18.9 |
+| cavpa_pa | pa_core | 3 | 0.2 | 3.8 | 4.9 |
 
 These are CPU times of single-threaded runs that shared the 8 cores.
 
