@@ -569,4 +569,4 @@ yet, with the reason.
      - Blocks crossing_pae_cal
      - Open. Four threshold-referenced pedestals were tried, and each reaching 12%
        broke a held row.
-     - crossing_pae_cal, listed (``runs/attempts/crossing_pae_cal.*``).
+     - crossing_pae_cal, listed (run: see README).

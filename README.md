@@ -133,7 +133,7 @@ What is open, each in `signoff/pending` with its reason:
 - crossing_pae_cal is out of reach with four recorded attempts: 11.78% PAE at fast and hot
   with both supplies high, against 12% (best attempt 12.90%, which breaks the 90 mW row at
   ff_cold and the largest code step at ss_hot).
-- `make test` used 205.7 CPU-minutes against the 200 CPU-minute budget (see Run time).
+- `make test` used 230.3 CPU-minutes against the 200 CPU-minute budget (see Run time).
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.

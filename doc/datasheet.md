@@ -122,4 +122,4 @@ Figures from CI on a fresh clone of commit c0b7fe1.
 At fast devices, 85 C and both supplies at their maximum the loop lands on code 3 and
 the PAE at the calibrated output is 11.78%, under 12%, because the power stage's
 quiescent current rises with temperature and the code below 24 does not lower it
-(signoff sim of commit d76a081, `runs/crossings/pae_fault/`).
+(CI of commit c0b7fe1, cavpa_pa and cavpa_det extracted, row crossing_pae_cal).

@@ -231,13 +231,15 @@ target is named.
   R57.
 - **The PAE at the calibrated output fell under 12% at fast and hot with both supplies
   high.** At ff, 85 C, 1.6 V and 1.32 V the four sides of the power stage draw 43.9 mA
-  with no drive, against 25.6 mA at ff_cold and 27.8 mA at tt. The unit on PB rises 40%
+  with no drive, against 25.6 mA at ff_cold and 27.8 mA at tt (scratch DC runs of the
+  reference, bias, driver and extracted core, not kept). The unit on PB rises 40%
   from -40 to 85 C at ff, as its constant-gm share nearly doubles, and VCP rises by
   0.17 V, which lifts the stage's sg13_lv drains above the replica's and adds about a
   fifth to the stage's share. Below code 24 the code moves only the driver, so the loop
-  lands on code 3 and keeps the excess: 107.9 mW and 11.78% (crossing_pae_cal). Four
-  attempts took part of the pedestal from a new threshold-referenced line of the
-  reference (`runs/attempts/crossing_pae_cal.*`):
+  lands on code 3 and keeps the excess: 107.9 mW and 11.78% (crossing_pae_cal, CI of
+  commit c0b7fe1, core and detectors extracted). Four attempts took part of the
+  pedestal from a new threshold-referenced line of the reference (`make attempt` on
+  commit 285bdfe, `runs/attempts/crossing_pae_cal.*`):
   - all of it: 12.90%, but 91.06 mW at ff_cold and a 0.479 dB step into code 25 at
     ss_hot;
   - about half, scaled to hold ss_hot: 11.99%;
@@ -248,7 +250,7 @@ target is named.
     ff_cold.
 
   The step into code 25 at ss_hot (0.449 dB) and the DC power at ss_hot (89.9 mW) and
-  ff_cold (89.35 mW) sit on their limits, so the pedestal can neither fall at ss_hot
+  ff_cold (89.35 mW, all CI of commit c0b7fe1) sit on their limits, so the pedestal can neither fall at ss_hot
   nor rise at ff_cold. Within them the stage's current at fast and hot falls by about
   a tenth, worth about 0.2 points of PAE, while a landing 0.2 dB low costs about as
   much. A review of the plan of attempt 3, given only the specification and the plan,
