@@ -117,7 +117,9 @@ proc column {hv_x side lv_name hv_name cap_name drain} {
         set_y_to_guard 0.6 viasrc 90 viadrn 90
 
     # lv straps: sources on even stripes below, drains on odd stripes above
-    rect metal3 $lv_l [expr {$lv_base + 0.04}] $lv_r [expr {$lv_y - 0.16}]
+    # Both straps are wider than 0.39 um and run the whole device, so they
+    # keep 0.25 um apart (Metal3 wide-line space, 0.24 um).
+    rect metal3 $lv_l [expr {$lv_base + 0.04}] $lv_r [expr {$lv_y - 0.20}]
     rect metal3 $lv_l [expr {$lv_y + 0.05}] $lv_r [expr {$lv_y + 1.02}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set stripe [expr {$lv_x + ($k - $fingers / 2) * $lv_pitch}]
@@ -144,7 +146,9 @@ proc column {hv_x side lv_name hv_name cap_name drain} {
     }
 
     # VSS plate from the lv sources down to the bus, in four strips because
-    # Metal4 and Metal5 need slits past 30 um
+    # Metal4 and Metal5 need slits past 30 um. The Metal5 strips stop 0.65 um
+    # below the cross MIM's bottom plate, which is wider than 10 um (Metal5
+    # wide-line space, 0.6 um).
     set strip [expr {($lv_r - $lv_l - 4.5) / 4.0}]
     for {set i 0} {$i < 4} {incr i} {
         set x1 [expr {$lv_l + $i * ($strip + 1.5)}]
@@ -152,7 +156,7 @@ proc column {hv_x side lv_name hv_name cap_name drain} {
         rect via3 $x1 [expr {$lv_base + 0.15}] $x2 [expr {$lv_y - 0.6}]
         rect metal4 $x1 $bus_top $x2 [expr {$lv_y - 0.55}]
         rect via4 $x1 [expr {$bus_top + 0.5}] $x2 [expr {$lv_base - 2.25}]
-        rect metal5 $x1 $bus_top $x2 [expr {$lv_base - 1.75}]
+        rect metal5 $x1 $bus_top $x2 [expr {$lv_base - 2.05}]
     }
 
     # lv ring to the VSS plate, and both rings joined on Metal1 at the lv ends

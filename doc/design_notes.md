@@ -314,6 +314,16 @@ target is named.
   ff_cold against 0.37 mV, inside its 0.5 mV (`make detpair`). Halving the loads would
   also have restored the headroom, but at half the gain at every corner.
 
+## Layout
+
+- **Two wide-line spaces of the power-stage core were under the kit's rules.** In each
+  column the lv source and drain straps on Metal3 (2.3 and 0.97 um wide, 98 um long)
+  were 0.21 um apart, where a line wider than 0.39 um over a run of more than 1 um
+  needs 0.24 um (M3.e). The Metal5 VSS strips ended 0.35 um below the cross MIM's
+  bottom plate (19.2 um wide), where a line wider than 10 um over a run of more than
+  10 um needs 0.6 um (M5.f). The sign-off's DRC passed both. Fix: the source strap
+  ends 0.04 um lower (0.25 um space) and the Metal5 strips 0.3 um lower (0.65 um).
+
 ## Benches
 
 - **A `>` in a `let` expression became an output redirect.** ngspice read
