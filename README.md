@@ -30,11 +30,10 @@ gain at a fixed code moves less over the corners.
 
 ## Results
 
-Every figure below comes from CI on a fresh clone of commit c0b7fe1 (`.ci/run` with an
+Every figure below comes from CI on a fresh clone of commit 5092ee3 (`.ci/run` with an
 empty HOME), with cavpa_pa simulated from its extracted layout with each device gathered
 into m fingers of ng=1, cavpa_det from its extracted layout and every other block from
-its schematic. CI of commits 79a1b96 and 79b315e, on the same circuits, gave the same
-figures. The rows on the transistors
+its schematic. The rows on the transistors
 that the specification locks are met at all four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -42,12 +41,12 @@ that the specification locks are met at all four corners.
 | calibrated output power (dBm) | 10 to 12 | 11.18 | 10.99 | 11.06 | 11.11 |
 | code after calibration |  | 15 | 23 | 20 | 9 |
 | output power at the reset code (dBm) | printed | 11.39 | 8.49 | 8.82 | 13.61 |
-| small-signal gain at the calibrated code (dB) | at least 20 | 26.07 | 26.25 | 24.71 | 26.02 |
-| PAE at the calibrated output (%) | at least 12 | 14.45 | 13.93 | 15.69 | 14.41 |
+| small-signal gain at the calibrated code (dB) | at least 20 | 26.07 | 26.25 | 24.72 | 26.02 |
+| PAE at the calibrated output (%) | at least 12 | 14.46 | 13.94 | 15.69 | 14.41 |
 | DC power at the calibrated output (mW) | at most 100 at tt | 90.7 | 89.9 | 81.2 | 89.3 |
 | peak Vds, sg13_lv on the RF path (V) | at most 1.2 | 0.91 | 0.84 | 0.73 | 0.98 |
 | peak Vds, sg13_hv (V) | at most 3.3 | 1.49 | 1.39 | 1.45 | 1.63 |
-| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 17.82 | 36.38 | 32.35 | 8.72 |
+| least Rollett K, 0.1 to 10 GHz, codes 0 to 31 | above 1 | 17.80 | 36.34 | 32.32 | 8.72 |
 | greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.89 | 0.89 | 0.89 | 0.89 |
 | reference start-up (us) | at most 10 | 0.00 | 0.00 | 0.02 | 0.00 |
 | second harmonic, stretch (dBc) | at most -30 | -76.9 | -77.3 | -74.6 | -75.8 |
@@ -59,29 +58,29 @@ with an error, listed in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | P1dB at the calibrated code, pa_cal's sweep on the transistors (dBm) | at least 12.5 | 17.84 | 14.96 | 16.52 | 19.03 |
 | Psat at 0 dBm available, calibrated code (dBm) | at least 14.5 at ss_hot and ss_cold | 18.35 | 16.32 | 16.88 | 19.30 |
-| least sg13_lv drain of the power stage, calibrated window (V) | at least 0.2 at ss_hot | 0.270 | 0.232 | 0.179 | 0.251 |
+| least sg13_lv drain of the power stage, calibrated window (V) | at least 0.2 at ss_hot | 0.270 | 0.232 | 0.179 | 0.250 |
 | DC power at the calibrated output (mW) | at most 90 | 90.7 | 89.9 | 81.2 | 89.3 |
-| least Rollett K with margin | at least 1.2 | 17.82 | 36.38 | 32.35 | 8.72 |
-| small-signal gain with margin (dB) | at least 22 | 26.07 | 26.25 | 24.71 | 26.02 |
-| expansion at the calibration drive (dB) | at most 4.3 | 1.14 | 0.77 | 2.38 | 1.11 |
+| least Rollett K with margin | at least 1.2 | 17.80 | 36.34 | 32.32 | 8.72 |
+| small-signal gain with margin (dB) | at least 22 | 26.07 | 26.25 | 24.72 | 26.02 |
+| expansion at the calibration drive (dB) | at most 4.3 | 1.14 | 0.76 | 2.37 | 1.10 |
 | output at code 31 (dBm) | at least 13.2 | 16.90 | 13.78 | 15.26 | 18.50 |
-| output at code 0 (dBm) | at most 9.2 | 5.82 | 3.08 | 3.08 | 8.02 |
+| output at code 0 (dBm) | at most 9.2 | 5.83 | 3.09 | 3.09 | 8.02 |
 | output at code 16 (dBm) | printed | 11.53 | 8.58 | 9.36 | 13.77 |
-| largest code step (dB) | at most 0.45 | 0.451 | 0.449 | 0.509 | 0.454 |
-| smallest code step (dB) | at least 0 | 0.213 | 0.189 | 0.230 | 0.129 |
+| largest code step (dB) | at most 0.45 | 0.451 | 0.449 | 0.508 | 0.453 |
+| smallest code step (dB) | at least 0 | 0.213 | 0.188 | 0.230 | 0.129 |
 | bias settling after the full code step (ns) | at most 40 | 15.3 | 17.1 | 17.7 | 13.9 |
 | VG_PA settled after VDDC, read after 36 us (us) | at most 20 | 0.00 | 0.00 | 0.02 | 0.00 |
 | kick: late against reference ringing, worst mode | at most 0.01 | 0.000025 | 0.000062 | 0.000040 | 0.000024 |
-| kick: late against middle ringing, worst mode | at most 1 | 0.180 | 0.240 | 0.149 | 0.154 |
+| kick: late against middle ringing, worst mode | at most 1 | 0.180 | 0.346 | 0.149 | 0.154 |
 | model against transistors at the transistors' code, calibration drive (dB) | at most 0.3 | 0.047 | 0.047 | no figure | no figure |
-| model against transistors at the transistors' code, P1dB (dB) | at most 0.3 | 0.080 | 0.112 | no figure | no figure |
+| model against transistors at the transistors' code, P1dB (dB) | at most 0.3 | 0.081 | 0.111 | no figure | no figure |
 
 The rows on the model, the logic and its flow. Model figures come from the real-number
 model with parameters from the same run's block simulations.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| calibrated output on the model (dBm) | printed | 11.16 | 10.97 | no figure | no figure |
+| calibrated output on the model (dBm) | printed | 11.17 | 10.97 | no figure | no figure |
 | code after calibration, model |  | 15 | 23 | no figure | no figure |
 | output 1 dB compression point, model (dBm) | at least 12 | 17.84 | 14.98 | no figure | no figure |
 | model against the transistors' closed loop (dB) | at most 0.5 | 0.019 | 0.019 | no figure | no figure |
@@ -109,14 +108,15 @@ The mismatch rows hold over 20 fixed-seed samples at tt.
 
 At the crossings of the specification's ranges (`signoff/cavpa_crossings.toml`: slow
 and cold, fast and hot at low, middle and high supplies, and passives against
-transistors) the least Rollett K is 8.47, at fast and hot with the high supplies, and
+transistors) the least Rollett K is 8.46, at fast and hot with the high supplies, and
 abs(delta) is 0.89. At fast and hot with both supplies high (ff, 85 C, 1.6 V and
 1.32 V) the whole circuit calibrates to 11.05 dBm on code 3, and the comparator,
 driven by the detector pair at the balance, flips 0.067 dB above 1.148 V there and
 with the middle supplies (det_cal). There the loop lands on 107.9 mW of DC power and
-11.78% PAE, under the 12% of the row crossing_pae_cal.
+11.785% PAE, under the 12% of the row crossing_pae_cal.
 On Magic's own finger-by-finger netlist of the core, sparam gives the same K as the
-signed-off view to 0.003 at tt and ff_cold (`make fingers`, `runs/fingers/`).
+signed-off view to 0.003 at tt and ff_cold (`make fingers` on commit 5092ee3,
+`runs/fingers/`).
 
 What is open, each in `signoff/pending` with its reason:
 
@@ -127,13 +127,13 @@ What is open, each in `signoff/pending` with its reason:
   needs Newton's fallbacks (design review R57).
 - The DC power at the calibrated output is 90.7 mW at tt against the project's 90 mW
   (89.9 mW at ss_hot). The locked row at tt (100 mW) is met.
-- code_step_max is out of reach with three recorded attempts (0.509 dB at ss_cold).
+- code_step_max is out of reach with three recorded attempts (0.508 dB at ss_cold).
 - The planted fault bias_replica_resistor is no longer caught by bias_settle.
-- pae_tt, a stretch row, reads 14.45%.
-- crossing_pae_cal is out of reach with four recorded attempts: 11.78% PAE at fast and hot
+- pae_tt, a stretch row, reads 14.46%.
+- crossing_pae_cal is out of reach with four recorded attempts: 11.785% PAE at fast and hot
   with both supplies high, against 12% (best attempt 12.90%, which breaks the 90 mW row at
   ff_cold and the largest code step at ss_hot).
-- `make test` used 230.3 CPU-minutes against the 200 CPU-minute budget (see Run time).
+- `make test` used 459.5 CPU-minutes against the 200 CPU-minute budget (see Run time).
 
 The design-bench results, the crossings of the specification's ranges and the review
 findings that they cover are in `doc/results.md` and `doc/design_review.rst`.
@@ -304,50 +304,55 @@ with the finger width and was 0.19 pF with 5 um fingers. The neutralisation wiri
 0.3 fF to it (0.6 fF on D2P, whose track is the lowest) and 3.8 fF in parallel with each
 MIM (4.1 fF on D2P).
 
+Area and extracted wiring are signoff's figures in CI of commit 5092ee3.
+
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
-| cavpa_pa | 54,050 | 5,765 | `doc/cavpa_pa_layout.png` |
+| cavpa_pa | 54,050 | 5,742 | `doc/cavpa_pa_layout.png` |
 | cavpa_det | 13,255 | 194 | `doc/cavpa_det_layout.png` |
 
 ## Run time
 
-CI on a fresh clone of commit c0b7fe1, with an empty HOME on the 8-core machine and
-no other job of ours running, took 2540 s of wall time (42.3 minutes) and exited 0.
-`make test` used 230.3 CPU-minutes in all (user and system time of everything that it
+CI on a fresh clone of commit 5092ee3, with an empty HOME on the 8-core machine and
+no other job of ours running, took 5016 s of wall time (83.6 minutes) and exited 0.
+`make test` used 459.5 CPU-minutes in all (user and system time of everything that it
 ran, from GNU time), over the 200 CPU-minutes that let a 2-core machine finish CI in
-under two hours. The ngspice runs summed from the run folders come to at least 211.0
+under two hours. The ngspice runs summed from the run folders come to at least 422.1
 CPU-minutes over 147 of 151 runs (`make runtime`). The model and agreement runs at
 ss_cold and ff_cold stopped with an error (see Results), so they left no CPU record.
 
-The circuits and benches are those of CI of commit 79b315e, which used 205.7
-CPU-minutes, and the row crossing_pae_cal reads the pa_cal run that the crossings
-already made. Every bench's runs were slower here (pa_cal 606 to 656 s a run against
-524 to 542 s), as in CI of 79a1b96 (224.2 CPU-minutes), so this machine's CPU times
-vary by over a tenth from run to run. The overrun is listed in `signoff/pending`.
+Against CI of commit c0b7fe1 (230.3 CPU-minutes), whose circuits and benches differ
+from these only by the two wide-line spaces of the core's layout, every bench took
+about twice the CPU time (pa_cal 1183 to 1219 s a run against 606 to 656 s). After
+this CI, with nothing else running, one pa_core run at tt alone (`signoff sim` in the
+CI clone) took 7.2 CPU-seconds against 3.8 to 4.9 s a run in CI of c0b7fe1, which
+points to the machine running slower that day rather than to the change. Earlier CI runs of unchanged circuits varied by over a tenth (205.7 CPU-minutes in
+CI of commit 79b315e, 224.2 in CI of 79a1b96). The overrun is listed in
+`signoff/pending`.
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
 |---|---|---|---|---|---|
-| cavpa | pa_cal | 4 | 42.2 | 606.2 | 655.5 |
-| cavpa | model | 24 | 40.9 (2 with no CPU record) | 82.3 | 247.0 |
-| cavpa | codesweep | 4 | 30.6 | 419.8 | 485.9 |
-| cavpa | det_cal | 20 | 27.5 | 76.7 | 96.1 |
-| cavpa | agree | 4 | 16.9 (2 with no CPU record) | 496.8 | 517.5 |
-| cavpa | kick | 4 | 13.9 | 201.2 | 212.9 |
-| cavpa | cmp_offset, fault cmp_load_length | 20 | 7.6 | 20.1 | 25.9 |
-| cavpa | cmp_offset | 20 | 7.4 | 19.2 | 26.7 |
-| cavpa | units | 20 | 4.2 | 11.0 | 18.7 |
-| cavpa | settle, fault bias_replica_resistor | 4 | 2.5 | 33.6 | 41.5 |
-| cavpa | settle | 4 | 2.3 | 31.6 | 38.6 |
-| cavpa | startup | 4 | 1.4 | 18.7 | 22.0 |
-| cavpa | sparam | 4 | 0.1 | 0.8 | 1.1 |
-| cavpa | flow | 1 | not ngspice (OpenROAD), 68 s wall |  |  |
-| cavpa | logic | 1 | not ngspice (Icarus), 3 s wall |  |  |
-| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 2 s wall |  |  |
-| cavpa_crossings | pa_cal | 1 | 9.7 | 580.6 | 580.6 |
-| cavpa_crossings | det_cal | 2 | 2.6 | 76.9 | 78.1 |
-| cavpa_crossings | sparam | 6 | 0.2 | 0.8 | 2.6 |
-| cavpa_det | det | 3 | 0.9 | 15.9 | 18.9 |
-| cavpa_pa | pa_core | 3 | 0.2 | 3.8 | 4.9 |
+| cavpa | pa_cal | 4 | 80.1 | 1182.9 | 1219.0 |
+| cavpa | model | 24 | 76.6 (2 with no CPU record) | 141.7 | 529.8 |
+| cavpa | codesweep | 4 | 62.9 | 806.2 | 1075.6 |
+| cavpa | det_cal | 20 | 58.7 | 139.2 | 211.9 |
+| cavpa | agree | 4 | 36.6 (2 with no CPU record) | 1064.6 | 1134.3 |
+| cavpa | kick | 4 | 32.0 | 447.2 | 506.7 |
+| cavpa | cmp_offset | 20 | 14.8 | 35.4 | 56.6 |
+| cavpa | cmp_offset, fault cmp_load_length | 20 | 13.3 | 32.3 | 56.5 |
+| cavpa | units | 20 | 8.2 | 18.5 | 35.0 |
+| cavpa | settle, fault bias_replica_resistor | 4 | 4.7 | 63.4 | 82.4 |
+| cavpa | settle | 4 | 4.7 | 58.0 | 87.6 |
+| cavpa | startup | 4 | 3.1 | 45.3 | 49.9 |
+| cavpa | sparam | 4 | 0.1 | 1.9 | 2.0 |
+| cavpa | flow | 1 | not ngspice (OpenROAD), 121 s wall |  |  |
+| cavpa | logic | 1 | not ngspice (Icarus), 6 s wall |  |  |
+| cavpa | logic, fault sar_last_step | 1 | not ngspice (Icarus), 7 s wall |  |  |
+| cavpa_crossings | pa_cal | 1 | 18.1 | 1085.6 | 1085.6 |
+| cavpa_crossings | det_cal | 2 | 5.8 | 169.3 | 177.7 |
+| cavpa_crossings | sparam | 6 | 0.4 | 1.6 | 5.8 |
+| cavpa_det | det | 3 | 1.6 | 28.9 | 34.3 |
+| cavpa_pa | pa_core | 3 | 0.3 | 5.4 | 8.1 |
 
 These are CPU times of single-threaded runs that shared the 8 cores.
 

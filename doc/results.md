@@ -249,11 +249,11 @@ as out of reach with the three records.
 
 `make fingers` runs sparam at tt and ff_cold on Magic's own netlist of the core, one
 device a finger (1,536 transistors), and on the signed-off view, where each device is
-gathered into m fingers of ng=1 (`runs/fingers/`, commit 91cf6a7).
+gathered into m fingers of ng=1 (`runs/fingers/`, commit 5092ee3).
 
 | view | K at tt | K at ff_cold | abs(delta) |
 |---|---|---|---|
-| Magic's finger-by-finger netlist | 17.824 | 8.7268 | 0.8867 |
-| signed-off view (m fingers) | 17.821 | 8.7249 | 0.8867 |
+| Magic's finger-by-finger netlist | 17.805 | 8.717 | 0.8867 |
+| signed-off view (m fingers) | 17.802 | 8.7151 | 0.8867 |
 
 Both views reach their least K at code 31 near 2.59 GHz.
