@@ -326,9 +326,9 @@ from these only by the two wide-line spaces of the core's layout, every bench to
 about twice the CPU time (pa_cal 1183 to 1219 s a run against 606 to 656 s). After
 this CI, with nothing else running, one pa_core run at tt alone (`signoff sim` in the
 CI clone) took 7.2 CPU-seconds against 3.8 to 4.9 s a run in CI of c0b7fe1, which
-points to the machine running slower that day rather than to the change. Earlier CI runs of unchanged circuits varied by over a tenth (205.7 CPU-minutes in
-CI of commit 79b315e, 224.2 in CI of 79a1b96). The overrun is listed in
-`signoff/pending`.
+points to the machine running slower that day rather than to the change. Earlier CI
+runs of unchanged circuits varied by over a tenth (205.7 CPU-minutes in CI of commit
+79b315e, 224.2 in CI of 79a1b96). The overrun is listed in `signoff/pending`.
 
 | configuration | bench | runs | CPU minutes in all | least CPU s a run | most CPU s a run |
 |---|---|---|---|---|---|
